@@ -1,0 +1,27 @@
+mirdo psr: rejection of a 10 mv input tone at 10 khz
+.include spice/mirdo.spice
+.include benches/lib/fixtures.spice
+
+* power up, settle, then ripple the input for ten periods
+vsup sup rip pwl(0 0 10u {vdd})
+vrip rip 0 sin(0 10m 10k 300u)
+rsup sup vin 1
+xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
+xload out 0 bench_load
+
+.control
+save out vin
+tran 200n 1.4m 0 500n uic
+let tone_in = v(vin)
+let tone_out = v(out)
+let vout = v(out)
+let vsupply = v(vin)
+source benches/lib/sane.ctl
+let tone_f = 10e3
+let tone_from = 400e-6
+let tone_to = 1.4e-3
+source benches/lib/tone.ctl
+let psr_db = tone_db
+echo "psr_db = $&psr_db"
+.endc
+.end

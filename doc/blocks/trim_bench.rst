@@ -1,0 +1,324 @@
+Trim bench
+==========
+
+The trim bench chooses the trim code of one corner or mismatch sample the way a
+production test would, at 27 C, 3.3 V and no load, and then holds that code
+while temperature, input and load move. It is a Tcl command bench
+(``benches/trim.tcl``) that drives a single ngspice process in pipe mode for the
+whole run. Trim codes, input voltage and load change by ``alterparam`` and
+``reset``, and temperature by ``dc temp`` sweeps of one point each. One process
+per run keeps the kit's models from being read again for every operating
+point, as finding DR-11 of the design review of the mirdo plan requires.
+
+The method follows the Trim section of the mirdo architecture and findings DR-9
+and DR-10 of the design review.
+
+Testbench
+---------
+
+The deck is written into the run folder as ``trim.sp``. It includes the corner
+header and the cell netlists that signoff supplies, then the regulator core and
+the shared bench fixtures by absolute path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Connection
+   * - ``xcore``
+     - ``mirdo_core``, with its ``SENSE`` port fed from ``VOUT`` through the
+       0 V source ``vsense``
+   * - ``vvin``, ``rvin``
+     - input source ``{vin}`` behind 10 ohm
+   * - ``xload``
+     - ``bench_load`` on ``VOUT``, sinking ``{iload}`` beside 30 pF
+   * - ``vt*``, ``rt*``
+     - one source per trim pin at ``{vin}`` times its bit (``tf0`` to ``tf4``,
+       ``tvb0`` to ``tvb2``), each behind 10 kohm
+
+The pin sources are separate from ``vvin``, so the input current that the Vb
+fit uses holds no pin drive current. The sense point feeds the pnp as well as
+the divider, so ``i(vsense)`` is not the divider current. The divider current
+is read instead from the head resistor of the one res_xhigh_po unit of
+``mirdo_trim`` that ends on the cell's bottom port, found in the cell netlist
+at the start of each run. Only ``VOUT``, the two taps, the pnp emitter,
+``i(vvin)``, that head resistor's current and the emitter current ``ie`` of
+the kit device inside ``xcore.xvbe.xq1`` are saved.
+
+The deck sets ``reltol`` to 1e-5, because with the default the output of this
+circuit settles up to 0.2 mV away from the tighter solution. It sets neither
+``noopiter`` nor nodesets on the taps: with both, 2 of 26 one-point analyses
+at 3.7 V landed on false solutions, against none without them. The bench
+inherits signoff's ngspice start-up file through ``SPICE_USERINIT_DIR``, and
+its own ``.control`` block sets one thread and a print width that keeps every
+table on one page.
+
+Trim search
+-----------
+
+Every search point is a one-point ``dc temp 27 27 1`` sweep at 3.3 V and no
+load, so the header's corner temperature plays no part in it.
+
+1. With F code 0, the input current ``I`` is measured at each of the eight Vb
+   codes k = -4 to 3 and fitted by least squares as ``I = a + b x(k)``, with
+   ``x(k) = 1 / (1 + 0.065 k)``, the share of the nominal R4 current at code k.
+2. The Vb code whose bias part ``b x(k)`` is nearest the design value B0 is
+   taken as the starting Vb code. B0 is 2.679 uA, the ``b`` of the tt fit of
+   the schematic (``signoff sim signoff/mirdo.toml trim --corner tt``).
+3. At that Vb code, the F code (k = -16 to 15) whose VOUT is nearest 1.6 V is
+   found by bisection. Both ends of the range are measured, then codes are
+   halved until two adjacent codes lie either side of 1.6 V. Where 1.6 V lies
+   beyond an end, the neighbour of that end is measured instead. The codes
+   measured must give VOUT monotonic in the code, otherwise the run fails.
+4. Where the chosen code is an end of the F range and VOUT is still more than
+   half a step from 1.6 V (the step being the VOUT difference to the
+   neighbouring code), the next Vb code toward 1.6 V is taken and step 3 is
+   repeated. The direction comes from the sign of the least-squares slope of
+   VOUT against Vb code in step 1. The search stops at an end of the Vb range,
+   and never returns to a Vb code already tried. Of all Vb codes tried, the one
+   whose best VOUT is nearest 1.6 V is kept.
+
+A tie between two codes goes to the code nearer zero, and then to the lower
+code. Bisection measures 7 points at a Vb code where the exhaustive scan of
+step 3 would measure 32, and gives the same code wherever VOUT is monotonic in
+the F code.
+
+Temperature sweeps
+------------------
+
+At the chosen codes, temperature is swept from -40 C to 85 C in 5 C steps at
+1.9 V and 3.7 V, each with no load and with 100 uA (four sweeps). Two more
+points at 3.3 V and no load, -40 C and 85 C, give the divider and pnp
+currents. The pnp current is the emitter current of the kit device. It
+includes the divider current, which enters the same node.
+
+Each temperature is a one-point ``dc temp`` sweep of its own. Within a longer
+sweep ngspice first tries to continue from the previous temperature, which
+fails at nearly every point of this circuit, and then starts again from
+junction guesses, so a point of a sweep cost 2 s to 7 s against 1 s to 2 s for
+the same point alone.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Definition
+   * - ``vout_min``, ``vout_max``
+     - V
+     - lowest and highest VOUT over the four sweeps
+   * - ``drift_ppm``
+     - ppm/C
+     - box drift, worst of the four sweeps
+   * - ``vout_untrimmed``
+     - V
+     - VOUT at 27 C, 3.3 V, no load, all trim codes 0
+   * - ``code_f``, ``code_vb``
+     -
+     - chosen codes, signed
+   * - ``vb_fit_bias_na``
+     - nA
+     - ``b x(code_vb)`` from the fit
+   * - ``idiv_m40_ua``, ``idiv_85_ua``
+     - uA
+     - divider current at -40 C and 85 C, 3.3 V, no load
+   * - ``ipnp_m40_ua``, ``ipnp_85_ua``
+     - uA
+     - pnp emitter current at -40 C and 85 C, 3.3 V, no load
+
+The box drift of one sweep is ``1e6 (max - min) / (((max + min) / 2) T)``,
+where T is the temperature span of the sweep (125 C).
+
+Only these lines go to standard output, and only once every figure has been
+formed. The fit constants, the Vb codes tried, each sweep's range and drift,
+the count of points taken from a power-up transient and the run time go to
+standard error. The whole
+ngspice dialogue, with the time of each exchange, is kept in ``trim.log`` in
+the run folder.
+
+Operating points
+----------------
+
+Every point of the run is checked against what the circuit allows:
+
+* ``VOUT``, both taps and the pnp emitter lie between 0 V and VIN;
+* the divider is in order, ``VOUT`` above the upper tap, above the lower tap,
+  above the emitter;
+* the input current lies between 0 and 10 mA;
+* the pnp current is positive and below the input current, since the pnp is
+  fed from the output alone;
+* the divider current is positive and no larger than the pnp current;
+* the divider ratio ``(VOUT - emitter) / (upper tap - emitter)``, which only
+  the F code sets, lies within 1% of the median of the points at the same code
+  (the eight Vb points at F code 0, and the first sweep for the chosen codes,
+  which also serves the other sweeps and the current points).
+
+ngspice can report a converged point that fails these checks, because the
+behavioural res_xhigh_po bodies let Newton settle on solutions of the models
+that are not states of the circuit, and which point it reaches depends on the
+path. A point that fails, by a check or by an ngspice error, is therefore
+taken instead from a power-up transient at that temperature: every node starts
+at 0 V (``uic``), the input ramps to its value in 10 us, and the point
+is read at 600 us, provided VOUT moved less than 0.1 mV after 500 us and the
+point passes the checks. A point that fails both ways fails the run.
+
+Each transient is put between two ``reset`` commands. A false point is the
+first guess of the next analysis, and after a ``uic`` transient ngspice keeps
+the ``uic`` flag for the dc analyses that follow, which then settle up to
+0.8 mV away from the true point. Continuing from a neighbouring temperature is
+no second path, because ngspice falls back to the same start from junction
+guesses.
+
+On a stand-in circuit whose operating points were made to fail above 52 C, or
+to give a divider ratio 2% off at 55 C, the points taken from transients gave
+the same figures as the operating points of the unmodified stand-in, to the
+last printed digit except for the pnp current at 85 C, which came out 0.04 nA
+lower. Where the fault acted in the transient too, the run failed.
+
+The bench exits with status 1, and prints no figure, when any of these occurs:
+
+* a signoff variable, the header, the netlist, the core or the fixtures file is
+  missing, the divider cell has no single res_xhigh_po unit on its bottom port,
+  or ngspice cannot be started;
+* ngspice stops, or a response outside the operating points holds an error, a
+  missing vector, an aborted or interrupted analysis, a failed time step, or a source
+  stepping that failed (after which ngspice falls back to a transient start
+  that can settle anywhere);
+* a printed value is missing, repeated or not a number, or a point returns
+  another temperature than was asked for;
+* an operating point fails both ways;
+* the fit is degenerate or its bias part is not positive, VOUT is not monotonic
+  in the F code, or F runs out at a Vb code that does not move VOUT.
+
+A singular matrix alone is not an error. The res_xhigh_po body gives one on the
+first iteration of every operating point, before gmin stepping solves it. Nor
+is the message "out of range for ^" from such a body: gmin stepping tries
+points where the body's expression overflows, reports it and goes on, and the
+point it finally returns is held to the checks above like any other (at fs,
+-20 C, 3.7 V it agreed with the power-up transient's end to 0.1 mV).
+
+Procedures and tests
+--------------------
+
+The procedures are in ``benches/lib/trimsearch.tcl`` (namespace ``trim``) and
+``benches/lib/ngspipe.tcl`` (namespace ``ngspice``). ``tclsh tests/all.tcl``
+runs every test file in its own interpreter and fails if any test fails or a
+file ends without its summary. The printed outputs in ``tests/cases`` were
+captured from ngspice and, for the garbled cases, edited by hand. The cell
+netlists there were written for the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Tests
+     - Known answers and failures
+   * - ``trim::bits``
+     - ``bits-*``
+     - two's complement of both fields, codes beyond a field, a fractional code
+   * - ``trim::divider_bottom``
+     - ``divider-*``
+     - the bottom unit written either way round and across a continuation line,
+       two units or none on the bottom, a missing cell, an empty netlist
+   * - ``trim::check_point``
+     - ``point-*``
+     - a false tap at 312.5 V, VOUT at VIN, a negative emitter, reverse input
+       current, a pnp carrying more than the input, a reverse pnp current, a
+       divider current above the pnp current or reversed, a missing value, no
+       voltages
+   * - ``trim::divider_ratio``, ``trim::median``, ``trim::ratio_outliers``
+     - ``ratio-*``, ``median-*``, ``outliers-*``
+     - the ratio of a regulating point, a tap at the emitter, odd and even
+       medians, a false point among sane ones, just inside and just outside the
+       tolerance on both sides, a zero reference, garbled values
+   * - ``trim::check_divider``
+     - ``order-*``
+     - taps above a collapsed output, swapped taps, an emitter above the lower
+       tap, a missing value
+   * - ``trim::box_drift_ppm``
+     - ``box-*``
+     - 20 mV over 125 C about 1.6 V is 100 ppm/C, rising and falling, twice the
+       spread, an extreme inside the sweep, half the span, unequal lists, no or
+       garbled values
+   * - ``trim::worst_drift``
+     - ``worst-*``
+     - the larger of two drifts given first and second, four sweeps, a garbled
+       or malformed sweep
+   * - ``trim::fit_vb``
+     - ``fit-*``
+     - a and b from exact data in both code orders, a negative b, the rms of
+       alternating 1 nA noise, too few points, one repeated code, garbled and
+       unequal lists
+   * - ``trim::choose_vb``
+     - ``vb-*``
+     - the code whose bias part equals B0, larger and smaller bias parts, both
+       code orders, the end of the range, a negative or garbled b
+   * - ``trim::nearest``
+     - ``nearest-*``
+     - the nearer value given first and second, both tie rules, garbled and
+       empty input
+   * - ``trim::choose_f``
+     - ``f-*``
+     - rising and falling VOUT, both code orders, low at the top code, high at
+       the bottom code, within and just over half a step at an end, subsets of
+       the range, an end without its neighbour
+   * - ``trim::scan_f``
+     - ``scan-*``
+     - the pair around 1.6 V for rising and falling VOUT, the neighbour of an
+       end, the same choice as a scan of every code over 16 cases, VOUT that
+       folds back or does not move, a garbled end
+   * - ``trim::search``
+     - ``search-*``
+     - F alone, Vb stepping up and down, the Vb range ending, no Vb direction,
+       a bad start code, a garbled or failed measurement, the number of points
+       measured
+   * - ``ngspice::parse_values``
+     - ``values-*``
+     - three values of a point in either order, a missing, garbled or repeated
+       vector, empty output
+   * - ``ngspice::check``
+     - ``check-*``
+     - a clean response, a missing vector, no circuit, a singular first
+       iteration that gmin stepping solves, a point that source stepping
+       solves, a point reached only by a transient start
+
+Run time
+--------
+
+A run measures 8 points for the Vb fit and about 7 for each Vb code that the F
+search visits, then four sweeps of 26 points and the two current points, 121
+points where F alone reaches 1.6 V. Each point costs a ``reset`` (about 0.2 s)
+and a one-point analysis, and a point taken from a power-up transient about
+6 s more. In the run below the analyses took a median of 2.0 s (0.2 s to
+7.3 s), three points were taken from transients, and the run took 5.4 minutes
+on one core. The run time is set by the circuit's convergence, described in
+"Slow and failing temperature sweeps" among the failure notes.
+
+Results
+-------
+
+From ``signoff sim signoff/mirdo.toml trim --corner tt --samples 0``, on the
+schematic at tt, with the circuit as it stood when this bench was written:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``code_f``, ``code_vb``
+     - -1, 0
+   * - ``vout_untrimmed``
+     - 1.606664 V
+   * - ``vout_min``, ``vout_max``
+     - 1.578344 V, 1.602753 V
+   * - ``drift_ppm``
+     - 90.518 ppm/C (1.9 V, 100 uA)
+   * - ``vb_fit_bias_na``
+     - 2678.603 nA (fit constant ``a`` 5.5 nA)
+   * - ``idiv_m40_ua``, ``idiv_85_ua``
+     - 0.27168 uA, 0.35371 uA
+   * - ``ipnp_m40_ua``, ``ipnp_85_ua``
+     - 1.68558 uA, 1.43896 uA

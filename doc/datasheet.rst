@@ -1,0 +1,182 @@
+mirdo datasheet
+===============
+
+mirdo is a low-dropout regulator for the always-on domain of a
+microcontroller in SKY130. It makes 1.6 V from a 1.9 V to 3.7 V input for
+loads of 0 to 100 uA with 30 pF of on-chip decoupling and no external
+capacitor, and draws about 2.7 uA. It has no bandgap: its error amplifier is
+its reference. An unequal input pair in moderate inversion adds a PTAT
+gate-source difference to the VBE of a pnp_05v5, and a divider ratio F scales
+that difference to the output. F (5 bits) and the bias resistor R4 (3 bits)
+are trimmed once at 27 C.
+
+Every figure here is from the schematic, with the kit's models, at the corners
+of the sign-off configuration (tt 3.3 V 27 C; ss, sf, fs 1.9 V -40 C; ff
+3.7 V 85 C) and the temperatures and loads of each row. The runs are named in
+the README's table of results. No figure is from an extracted layout yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``VIN``
+     - supply
+     - 1.9 V to 3.7 V
+   * - ``VOUT``
+     - output
+     - 1.6 V, 0 to 100 uA, 30 pF on-chip load
+   * - ``VSS``
+     - ground
+     -
+   * - ``TRIM_F[4:0]``
+     - input
+     - F trim, two's complement, 0.515% of F a step, -16 (10000) to +15 (01111)
+   * - ``TRIM_VB[2:0]``
+     - input
+     - R4 trim, two's complement, 6.45% of R4 a step, -4 (100) to +3 (011)
+
+Trim pins are static levels referred to VSS: high above 1.2 V, low below
+0.4 V, and any level up to VIN is tolerated. All zeros is the nominal code, so
+the regulator starts untrimmed while the trim registers are in reset. A pin
+costs about 20 nA while high.
+
+Electrical characteristics
+--------------------------
+
+.. list-table:: Worst case over the five corners unless a condition is given (schematic)
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+   * - Output, nominal code
+     - tt, 3.3 V, 27 C, 0 and 100 uA
+     - 1.601 V to 1.607 V
+     - 1.52 V to 1.68 V
+   * - Output after trim
+     - -40 C to 85 C, 1.9 V and 3.7 V, 0 and 100 uA
+     - see the README
+     - 1.52 V to 1.68 V
+   * - Drift after trim, box method
+     - as above
+     - 73 ppm/C (fs) to 120 ppm/C (sf)
+     - 150 ppm/C
+   * - Quiescent current
+     - tt, 3.3 V, 27 C, no load
+     - 2.65 uA
+     - 4 uA
+   * - Dropout at 100 uA
+     - output 2% low, -40 C, 27 C, 85 C
+     - 73 mV
+     - 300 mV
+   * - Phase margin
+     - 30 pF, 0 to 100 uA, 1.9 V and 3.7 V, -40 C and 85 C
+     - 76 deg
+     - 45 deg
+   * - Unity-gain frequency
+     - as above
+     - 29 kHz to 68 kHz
+     -
+   * - Start-up to 2%
+     - 0 to 3.3 V in 10 us, 0 and 100 uA
+     - 80 us
+     - 100 us
+   * - Output peak in start-up
+     - as above
+     - 1.86 V
+     - 1.95 V
+   * - Output peak on a 100 uA to 0 release in 1 ns
+     - at the corner's input
+     - 1.85 V
+     - 1.95 V
+   * - Output peak as VIN returns from 1.9 V to 3.7 V at 0.33 V/us
+     - 0 and 100 uA
+     - 1.88 V
+     - 1.95 V
+   * - Line regulation
+     - 1.9 V to 3.7 V, every corner, -40 C and 85 C
+     - 3 mV
+     -
+   * - PSR at 10 kHz, 100 uA
+     - 1.9 V and 3.7 V
+     - 7 dB to 16 dB
+     - 24 dB (stretch, not met)
+
+Typical curves
+--------------
+
+.. figure:: plots/vout_temperature.png
+
+   Output over temperature at the nominal code, tt (``make plots``, schematic).
+
+.. figure:: plots/startup.png
+
+   Start-up from a 0 to 3.3 V ramp of 10 us, tt, 27 C.
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain at the sense port, tt, 27 C, 3.3 V, no load and 100 uA.
+
+.. figure:: plots/line_step.png
+
+   Input from 3.7 V to 1.9 V and back at 0.33 V/us, tt, 27 C.
+
+Trimming
+--------
+
+The code is chosen once at 27 C, 3.3 V and no load, then held. The no-load
+input current is measured at each of the eight R4 codes and fitted as
+a + b/(1 + 0.065 k); the R4 code whose bias part b/(1 + 0.065 k) is nearest
+its typical value is taken. The F code is then the one whose output is
+nearest 1.6 V, and where F runs out of range the next R4 code towards it is
+taken. Both steps use only the input current and the output voltage.
+
+Changes from the 180 nm design
+------------------------------
+
+The technique is that of "A 530nA quiescent current low-dropout regulator
+with embedded reference for wake-up receivers" (Gao, Jiang, Li, Wang),
+Appendices A to D. The following changed for SKY130 and for this
+specification.
+
+* Devices. Every MOS is a 5 V g5v0d10v5 device, because every node can reach
+  the input during start-up or an overshoot. The 5 V NMOS has a threshold
+  near 0.8 V plus body effect, against 0.45 V for the 180 nm 1.8 V device,
+  so the taps sit near 1.45 V instead of near VBE.
+* Pair ratio and F. The pair is one unit against eight (N = 8, the paper's
+  N = 2) in a 3 x 3 common-centroid array. The 5 V NMOS has a slope factor
+  near 2 at the pair's source voltage, so dVGS is about 170 mV and F is 5.39,
+  against 35 in the paper. A small F keeps the pair's offset small at the
+  output.
+* Bias. The Vb cell keeps Eq. A1 (a 5 V NMOS in saturation across R4) but has
+  three branches, each holding one gate-source voltage and a saturation
+  voltage, so it runs from 1.9 V at the slow corners. R4 is res_high_po,
+  whose temperature coefficient the simulator keeps; the bias current falls
+  2.3e-3/K, which sets the flat point with F.
+* Trim. F is trimmed by five binary segments of 0.515% at the VOUT end of the
+  divider, shorted by PMOS switches with their wells on the divider top, so
+  no switch sits in a gate path (the paper trimmed R2 with 4 bits, +-20%).
+  R4 has 3 bits of 6.45%.
+* Output stage. The paper drives the pass gate through a source follower.
+  Here, as the specification asks, a common-source 5 V NMOS with a mirrored
+  current-source pull-up drives it, Miller-compensated from the output, with
+  an input-ramp feed-forward and a falling-input path (see the block notes).
+* Adaptive bias. The paper's adaptive bias is later work here.
+
+Simulation and silicon
+----------------------
+
+ngspice drops res_xhigh_po's temperature coefficient (-1.47e-3/K). The
+coefficient cancels in the divider ratio, but the divider current also flows
+in the pnp. With the trim bench's currents at tt (divider 0.272 uA of an
+emitter current of 1.686 uA at -40 C, 0.354 uA of 1.439 uA at 85 C), the
+coefficient would move the emitter current by -1.4% at -40 C and +2.4% at
+85 C, and VBE by -0.3 mV and +0.7 mV. In silicon the output would therefore
+tilt by about 1 mV (5 ppm/C) more than simulated. This is an estimate, not a
+simulation.
