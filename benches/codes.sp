@@ -28,6 +28,13 @@ save out vin xdut.xcore.emit xdut.xcore.tapu xdut.xcore.tapl
 let t_first = 200e-6
 let t_hold = 40e-6
 tran 100n 1.5m 0 500n uic
+* a newton step can land on a false solution of the divider's behavioural
+* resistors (output above the input); run again with shorter steps if so
+let above = v(out) - v(vin)
+if vecmax(above) > 0.1
+  echo "false solution with 0.5 us steps, run again with 0.2 us"
+  tran 100n 1.5m 0 200n uic
+end
 let f_code = (v(out) - v(xdut.xcore.emit))/(v(xdut.xcore.tapu) - v(xdut.xcore.tapl))
 let vout = v(out)
 let vsupply = v(vin)

@@ -11,6 +11,13 @@ xload out 0 bench_load_step t_release=150u t_return=300u
 .control
 save out vin
 tran 20n 450u 0 500n uic
+* a newton step can land on a false solution of the divider's behavioural
+* resistors (output above the input); run again with shorter steps if so
+let above = v(out) - v(vin)
+if vecmax(above) > 0.1
+  echo "false solution with 0.5 us steps, run again with 0.2 us"
+  tran 20n 450u 0 200n uic
+end
 let vout = v(out)
 let vsupply = v(vin)
 source benches/lib/sane.ctl

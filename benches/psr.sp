@@ -12,6 +12,13 @@ xload out 0 bench_load
 .control
 save out vin
 tran 200n 1.4m 0 500n uic
+* a newton step can land on a false solution of the divider's behavioural
+* resistors (output above the input); run again with shorter steps if so
+let above = v(out) - v(vin)
+if vecmax(above) > 0.1
+  echo "false solution with 0.5 us steps, run again with 0.2 us"
+  tran 200n 1.4m 0 200n uic
+end
 let tone_in = v(vin)
 let tone_out = v(out)
 let vout = v(out)

@@ -9,6 +9,13 @@ xdecap out 0 sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3
 .control
 save out vin vsup#branch
 tran 100n 400u 0 500n uic
+* a newton step can land on a false solution of the divider's behavioural
+* resistors (output above the input); run again with shorter steps if so
+let above = v(out) - v(vin)
+if vecmax(above) > 0.1
+  echo "false solution with 0.5 us steps, run again with 0.2 us"
+  tran 100n 400u 0 200n uic
+end
 let iin = -i(vsup)
 let vout = v(out)
 let vsupply = v(vin)

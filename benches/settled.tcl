@@ -23,12 +23,15 @@ proc require {name} {
 # messages are tolerated here only because the final point is checked below
 set tolerated {out of range for \^}
 
-proc run_ngspice {deck log} {
+# with strict 0 a failed exit is only recorded, for a caller that first checks
+# whether the operating point was the right one
+proc run_ngspice {deck log {strict 1}} {
     set status [catch {exec ngspice -b $deck >& $log} message]
+    set ::last_run [dict create status $status message $message]
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {$status} {
+    if {$status && $strict} {
         fail "ngspice failed on [file tail $deck]: $message"
     }
     foreach line [split $text \n] {
@@ -68,44 +71,79 @@ if {![regexp {(?s)^([^\n]*)\n(.*?)\n\.control\n(.*?)\n\.endc} $text -> title bod
 regsub -all -line {^\.include\s+(\S+)} $body ".include $root/\\1" body
 set top ".include $header\n.include $netlist\n$body"
 
-# power-up transient of $settle us; only its last microsecond is kept
+# power-up transient of $settle us; only its last microsecond is kept. A newton
+# step can land on a false solution of the divider's behavioural resistors, seen
+# as a node outside 0 V to VIN, so the run is repeated with shorter steps.
 set state [file join $work state.raw]
-file delete $state
 set deck [file join $work power_up.sp]
-set handle [open $deck w]
-puts $handle "$title, power-up\n$top\n.control\nset num_threads=1\nset filetype=ascii\ntran 200n ${settle}u [expr {$settle - 1}]u 500n uic\nwrite $state\n.endc\n.end"
-close $handle
-run_ngspice $deck [file join $work power_up.log]
-if {[catch {raw::last_voltages $state} voltages]} {
-    fail $voltages
+set voltages {}
+foreach step {500n 200n 100n} {
+    file delete $state
+    set handle [open $deck w]
+    puts $handle "$title, power-up\n$top\n.control\nset num_threads=1\nset filetype=ascii\ntran 200n ${settle}u [expr {$settle - 1}]u $step uic\nwrite $state\n.endc\n.end"
+    close $handle
+    run_ngspice $deck [file join $work power_up.log]
+    if {[catch {raw::last_voltages $state} voltages]} {
+        fail $voltages
+    }
+    if {![dict exists $voltages v(vin)]} {
+        fail "the power-up has no node vin"
+    }
+    set supply [dict get $voltages v(vin)]
+    set outside {}
+    foreach node $nodes {
+        if {![dict exists $voltages v($node)]} {
+            fail "the power-up has no node $node"
+        }
+        set value [dict get $voltages v($node)]
+        if {$value < -0.1 || $value > $supply + 0.1} {
+            lappend outside "$node at $value V"
+        }
+    }
+    if {[llength $outside] == 0} {
+        break
+    }
+    puts stderr "settled: false power-up with $step steps: [join $outside {, }]"
 }
-if {[dict size $voltages] == 0} {
-    fail "the power-up left no node voltages"
+if {[llength $outside] > 0} {
+    fail "every power-up ended outside 0 V to VIN"
 }
 
 # the bench as written, from that point, after an operating point that must be
 # the same state
 set probes {}
 foreach node $nodes {
-    if {![dict exists $voltages v($node)]} {
-        fail "the power-up has no node $node"
-    }
     lappend probes "echo \"state $node = \$&v($node)\""
 }
+# a second try starts from the same point by .ic and skips the first newton
+# iteration, for the rare point where the nodesets alone let it wander
 set deck [file join $work small_signal.sp]
-set handle [open $deck w]
-puts $handle "$title\n$top\n[raw::ic_lines $voltages]\n.control\nset num_threads=1\nop\n[join $probes \n]\n$control\n.endc\n.end"
-close $handle
-set log [run_ngspice $deck [file join $work small_signal.log]]
-foreach node $nodes {
-    if {![regexp -line "^state [string map {. \\.} $node] = (\\S+)\$" $log -> value]
-            || ![string is double -strict $value]} {
-        fail "no operating point value of $node"
+foreach {directive options} {.nodeset {} .ic {.option noopiter}} {
+    set handle [open $deck w]
+    puts $handle "$title\n$top\n[raw::node_lines $voltages $directive]\n$options\n.control\nset num_threads=1\nop\n[join $probes \n]\n$control\n.endc\n.end"
+    close $handle
+    set log [run_ngspice $deck [file join $work small_signal.log] 0]
+    set left {}
+    foreach node $nodes {
+        if {![regexp -line "^state [string map {. \\.} $node] = (\\S+)\$" $log -> value]
+                || ![string is double -strict $value]} {
+            fail "no operating point value of $node"
+        }
+        set settled [dict get $voltages v($node)]
+        if {abs($value - $settled) > 2e-3} {
+            lappend left "$node at $value V against $settled V"
+        }
     }
-    set settled [dict get $voltages v($node)]
-    if {abs($value - $settled) > 2e-3} {
-        fail "operating point left the power-up state at $node: $value V against $settled V"
+    if {[llength $left] == 0} {
+        break
     }
+    puts stderr "settled: operating point by $directive left the power-up state: [join $left {, }]"
+}
+if {[llength $left] > 0} {
+    fail "operating point left the power-up state"
+}
+if {[dict get $::last_run status]} {
+    fail "ngspice failed on [file tail $deck]: [dict get $::last_run message]"
 }
 foreach line [split $log \n] {
     if {[regexp {^[a-z][a-z0-9_]* = \S+$} $line] && ![string match "state *" $line]} {

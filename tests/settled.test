@@ -22,8 +22,12 @@ test raw-1 {last point of each voltage, currents left out} -body {
     raw::last_voltages [file join $work known.raw]
 } -result {v(a) 1.25 v(x.b) -0.5}
 
-test raw-2 {ic lines name the nodes without v()} -body {
-    raw::ic_lines [raw::last_voltages [file join $work known.raw]]
+test raw-2 {nodeset lines name the nodes without v()} -body {
+    raw::node_lines [raw::last_voltages [file join $work known.raw]]
+} -result ".nodeset v(a)=1.25\n.nodeset v(x.b)=-0.5"
+
+test raw-2b {ic lines on request} -body {
+    raw::node_lines [raw::last_voltages [file join $work known.raw]] .ic
 } -result ".ic v(a)=1.25\n.ic v(x.b)=-0.5"
 
 test raw-3 {a cut values section fails} -body {
@@ -78,5 +82,10 @@ test settled-4 {a missing deck fails} -body {
 test settled-5 {a missing environment fails} -body {
     catch {exec env -u SIGNOFF_HEADER tclsh [file join $root benches settled.tcl] tests/cases/settled_latch.sp a 2>@1} output
 } -result 1
+
+test settled-6 {a node outside 0 V to VIN in every power-up fails} -body {
+    lassign [settled tests/cases/settled_outside.sp a high] status output
+    list $status [regexp {every power-up ended outside} $output]
+} -result {1 1}
 
 cleanupTests

@@ -48,9 +48,9 @@ proc raw::last_voltages {path} {
     return $result
 }
 
-# .ic lines for the voltages of a dict, which ngspice also takes as the
-# starting point of an operating point
-proc raw::ic_lines {voltages} {
+# .nodeset (or .ic) lines for the voltages of a dict, the starting point of an
+# operating point
+proc raw::node_lines {voltages {directive .nodeset}} {
     set lines {}
     dict for {name value} $voltages {
         if {[regexp {^v\((.*)\)$} $name -> node]} {
@@ -59,7 +59,7 @@ proc raw::ic_lines {voltages} {
         if {$name in {time frequency}} {
             continue
         }
-        lappend lines ".ic v($name)=$value"
+        lappend lines "$directive v($name)=$value"
     }
     return [join $lines \n]
 }

@@ -23,8 +23,13 @@ Fix
 
 Every bench that powers the regulator up from 0 V starts its transient with
 ``uic``, from all nodes at 0 V, the physical state before power-up, and limits
-the time step to 0.5 us. Each also holds VOUT below VIN + 0.1 V over the whole
-run (``benches/lib/sane.ctl``) and fails otherwise.
+the time step to 0.5 us. Shorter steps alone did not cure it: the whole CI run
+still met one such solution at tt, 85 C (dropout) and one at ff, -40 C (loop).
+A bench whose output ends above its input by more than 0.1 V therefore runs
+the transient again with 0.2 us steps, and ``benches/settled.tcl`` tries
+0.5 us, 0.2 us and 0.1 us. Each bench then holds VOUT below VIN + 0.1 V over
+the run it keeps (``benches/lib/sane.ctl``) and fails otherwise, so no figure
+comes from a false solution.
 
 Run
 ---

@@ -31,6 +31,23 @@ proc simulate {name deck} {
     }
 }
 
+# the regulator at tt, 27 C, from the input waveform given; writes TAG.dat
+proc transient {tag load input analysis} {
+    simulate $tag "$tag, $load A
+[header 27]
+.param iload=$load
+vsup sup 0 $input
+rsup sup vin 1
+xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
+xload out 0 bench_load
+.control
+set num_threads=1
+$analysis
+wrdata $tag.dat v(out) v(vin)
+.endc
+.end"
+}
+
 proc gnuplot {script} {
     if {[catch {exec gnuplot << $script} message]} {
         error "gnuplot: $message"
@@ -72,19 +89,7 @@ plot [join $curves {, }]"
 set curves {}
 foreach load {0 1e-4} {
     set tag startup_$load
-    simulate $tag "start-up, $load A
-[header 27]
-.param iload=$load
-vsup sup 0 pwl(0 0 1u 0 11u 3.3)
-rsup sup vin 1
-xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
-xload out 0 bench_load
-.control
-set num_threads=1
-tran 50n 120u 0 500n uic
-wrdata $tag.dat v(out) v(vin)
-.endc
-.end"
+    transient $tag $load "pwl(0 0 1u 0 11u 3.3)" "tran 50n 120u 0 500n uic"
     lappend curves "'$tag.dat' using (\$1*1e6):2 with lines title 'VOUT, [expr {$load * 1e6}] uA'"
 }
 lappend curves "'startup_0.dat' using (\$1*1e6):4 with lines dashtype 2 title 'VIN'"
@@ -144,19 +149,7 @@ plot [join $curves {, }]"
 set curves {}
 foreach load {0 1e-4} {
     set tag line_$load
-    simulate $tag "line step, $load A
-[header 27]
-.param iload=$load
-vsup sup 0 pwl(0 0 11.2u 3.7 100u 3.7 105.45u 1.9 200u 1.9 205.45u 3.7)
-rsup sup vin 1
-xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
-xload out 0 bench_load
-.control
-set num_threads=1
-tran 20n 260u 0 500n uic
-wrdata $tag.dat v(out) v(vin)
-.endc
-.end"
+    transient $tag $load "pwl(0 0 11.2u 3.7 100u 3.7 105.45u 1.9 200u 1.9 205.45u 3.7)" "tran 20n 260u 0 500n uic"
     lappend curves "'$tag.dat' using (\$1*1e6):2 with lines title 'VOUT, [expr {$load * 1e6}] uA'"
 }
 lappend curves "'line_0.dat' using (\$1*1e6):4 axes x1y2 with lines dashtype 2 title 'VIN'"

@@ -1,6 +1,6 @@
-.subckt latch sup a b
-bna na 0 v=v(sup)/2*(1+tanh(-20*(v(b)-v(sup)/2)))
-bnb nb 0 v=v(sup)/2*(1+tanh(-20*(v(a)-v(sup)/2)))
+.subckt latch vin a b
+bna na 0 v=v(vin)/2*(1+tanh(-20*(v(b)-v(vin)/2)))
+bnb nb 0 v=v(vin)/2*(1+tanh(-20*(v(a)-v(vin)/2)))
 ra na a 100k
 rb nb b 100k
 ca a 0 1p
