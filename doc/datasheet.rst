@@ -60,12 +60,12 @@ Electrical characteristics
      - 1.601 V to 1.607 V
      - 1.52 V to 1.68 V
    * - Output after trim
-     - -40 C to 85 C, 1.9 V and 3.7 V, 0 and 100 uA
-     - see the README
+     - -40 C to 85 C, 1.9 V and 3.7 V, 0 and 100 uA, with mismatch
+     - 1.571 V to 1.604 V
      - 1.52 V to 1.68 V
    * - Drift after trim, box method
      - as above
-     - 73 ppm/C (fs) to 120 ppm/C (sf)
+     - 73 ppm/C (fs) to 139 ppm/C (a mismatch sample)
      - 150 ppm/C
    * - Quiescent current
      - tt, 3.3 V, 27 C, no load
@@ -89,7 +89,7 @@ Electrical characteristics
      - 100 us
    * - Output peak in start-up
      - as above
-     - 1.86 V
+     - 1.84 V
      - 1.95 V
    * - Output peak on a 100 uA to 0 release in 1 ns
      - at the corner's input

@@ -50,7 +50,9 @@ First review
        -40 C.
      - serious
      - Ip 300 nA, Cc 2.5 pF with 280 kohm, internal load 1.55 uA (pnp feed and
-       divider); unity-gain frequency 29 kHz to 56 kHz at tt.
+       divider); unity-gain frequency 29 kHz to 68 kHz over the corners. The
+       68 kHz at ff, -40 C is above the plan's 60 kHz; the margin there is
+       83 deg.
      - loop bench, 12 points at every corner (phase_margin).
    * - DR-5
      - A 100 uA to 0 release in 1 ns lifts VOUT by the pass device's VSG swing.

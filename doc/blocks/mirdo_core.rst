@@ -93,7 +93,7 @@ as fast as the PTAT part. The bias generator gives -2.3e-3/K by itself
 a 200 nA tail puts the zero-slope output near 1.64 V with F = 5.62. In the
 whole regulator the level is higher by a few tens of millivolts (the loop's
 current ratio and the pnp's bias), so F0 = 97/18 = 5.39 is used. It centres
-tt at 1.602 V (function bench) with a slope of a few ppm/C at 27 C.
+tt at 1.607 V at no load (function bench) with a slope of a few ppm/C at 27 C.
 
 Sizes
 -----
@@ -134,7 +134,7 @@ Sizes
      - pull-down, three node-a units
    * - CC, RC
      - cap_mim_m3_1 35 um x 35 um (2.5 pF), res_high_po W 0.35 um, L 300 um
-     - unity-gain frequency 29 kHz to 56 kHz; the zero lifts the no-load
+     - unity-gain frequency 29 kHz to 68 kHz; the zero lifts the no-load
        margin
    * - CFF
      - cap_mim_m3_1 24 um x 24 um (1.15 pF)

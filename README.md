@@ -36,36 +36,37 @@ and the bias resistor R4 (3 bits) are trimmed once at 27 C.
 
 All figures are from the schematic, with the kit's models, at the five
 corners of the sign-off configuration (tt 3.3 V 27 C; ss, sf and fs 1.9 V
--40 C; ff 3.7 V 85 C) and at each row's temperatures, inputs and loads. None
-is from an extracted layout yet. Each figure is the worst over its row, from
-the run named; "sim" runs are `signoff sim signoff/mirdo.toml BENCH --corner C`
-on each corner in turn.
+-40 C; ff 3.7 V 85 C), at each row's temperatures, inputs and loads, and for
+the mismatch rows over 20 fixed-seed samples at tt. None is from an extracted
+layout yet. Each figure is the worst over its row, from the CI run of
+`signoff run signoff/mirdo.toml` (verdict `SIGNOFF OPEN`, 19 of 20 rows met,
+the model not built).
 
-| Row | Worst figure | Limit | Run | Source |
+| Row | Worst figure | Limit | Bench | Source |
 |---|---|---|---|---|
-| function_typical | 1.601 V to 1.607 V | 1.52 V to 1.68 V | `make typical` (function, tt) | schematic |
-| output_low / output_high | 1.573 V / 1.603 V | 1.52 V / 1.68 V | trim sim, five corners | schematic |
-| output_low_mismatch / _high | 1.571 V / 1.604 V | 1.52 V / 1.68 V | trim sim, tt, 20 samples | schematic |
-| drift | 119.7 ppm/C (sf) | 150 ppm/C | trim sim, five corners | schematic |
-| drift_mismatch | 139.3 ppm/C (sample 7) | 150 ppm/C | trim sim, tt, 20 samples | schematic |
-| drift_stretch, _mismatch | 72.9 to 139.3 ppm/C, not met | 60 ppm/C (stretch) | trim sim | schematic |
-| untrimmed | 1.540 V (sf) to 1.617 V (ff) | reported | trim sim | schematic |
-| untrimmed_sigma | 27.1 mV | reported | trim sim, tt, 20 samples | schematic |
-| quiescent | 2.65 uA | 4 uA | quiescent sim, tt | schematic |
-| quiescent_corners | 2.37 uA to 2.70 uA | reported | quiescent sim | schematic |
-| dropout | 72.7 mV (fs, -40 C) | 300 mV | dropout sim | schematic |
-| phase_margin | 76.4 deg (ff, 85 C, 3.7 V, no load) | 45 deg | loop sim | schematic |
-| startup | 79.8 us (fs, 85 C, 100 uA) | 100 us | startup sim | schematic |
-| bias_startup | 41.5 us (fs, 85 C, 10 us ramp) | 100 us | bias_startup sim | schematic |
-| psr_stretch | 7.0 dB (sf, 85 C, 1.9 V), not met | 24 dB (stretch) | psr sim | schematic |
-| model_agreement | not built | 10 mV | pending | |
-| startup_peak (own) | 1.856 V (sf, -40 C, no load) | 1.95 V | startup sim | schematic |
-| load_release_peak (own) | 1.845 V (ff, 85 C) | 1.95 V | load_release sim | schematic |
-| line_step_peak (own) | 1.884 V (fs, -40 C, no load) | 1.95 V | line_step sim | schematic |
-| trim_step_min / _max (own) | 0.507% / 0.534% | 0.25% / 0.75% | codes sim, sf and fs | schematic |
-| tail_headroom (own) | 280 mV (fs, -40 C) | 150 mV | dropout sim | schematic |
-| pair_headroom (own) | 384 mV (sf, -40 C) | 150 mV | dropout sim | schematic |
-| characterise_f (own) | 5.62 | reported | characterise sim, tt | schematic |
+| function_typical | 1.607 V (0 A), 1.601 V (100 uA) | 1.52 V to 1.68 V | function, tt | schematic |
+| output_low / output_high | 1.573 V (sf) / 1.603 V (tt) | 1.52 V / 1.68 V | trim | schematic |
+| output_low_mismatch / _high | 1.571 V / 1.604 V | 1.52 V / 1.68 V | trim, 20 samples | schematic |
+| drift | 119.7 ppm/C (sf) | 150 ppm/C | trim | schematic |
+| drift_mismatch | 139.3 ppm/C (sample 7) | 150 ppm/C | trim, 20 samples | schematic |
+| drift_stretch, drift_stretch_mismatch | 72.9 to 139.3 ppm/C, not met | 60 ppm/C (stretch) | trim | schematic |
+| untrimmed | 1.540 V (sf) to 1.617 V (ff) | reported | trim | schematic |
+| untrimmed_sigma | 27.1 mV | reported | trim, 20 samples | schematic |
+| quiescent | 2.65 uA | 4 uA | quiescent, tt | schematic |
+| quiescent_corners | 2.37 uA to 2.70 uA | reported | quiescent | schematic |
+| dropout | 72.7 mV (fs, -40 C) | 300 mV | dropout | schematic |
+| phase_margin | 76.4 deg (ff, 85 C, 3.7 V, no load) | 45 deg | loop | schematic |
+| startup | 80.0 us (fs, 85 C, 100 uA) | 100 us | startup | schematic |
+| bias_startup | 41.5 us (fs, 85 C, 10 us ramp) | 100 us | bias_startup | schematic |
+| psr_stretch | 7.0 dB (sf, 85 C, 1.9 V), not met | 24 dB (stretch) | psr | schematic |
+| model_agreement | not built | 10 mV | none yet | |
+| startup_peak (own) | 1.842 V (sf, -40 C, no load) | 1.95 V | startup | schematic |
+| load_release_peak (own) | 1.848 V (ff, 85 C) | 1.95 V | load_release | schematic |
+| line_step_peak (own) | 1.884 V (fs, -40 C, 100 uA) | 1.95 V | line_step | schematic |
+| trim_step_min / _max (own) | 0.507% / 0.534% (sf) | 0.25% / 0.75% | codes, sf and fs | schematic |
+| tail_headroom (own) | 280 mV (fs, -40 C) | 150 mV | dropout | schematic |
+| pair_headroom (own) | 384 mV (sf, -40 C) | 150 mV | dropout | schematic |
+| characterise_f (own) | 5.62 | reported | characterise, tt | schematic |
 
 What is not built yet, and every row it leaves open, is in
 [signoff/pending](signoff/pending), which CI prints.
@@ -114,4 +115,7 @@ the curves of the datasheet (needs gnuplot).
 
 ## CI time
 
-To be measured by the next full run.
+`.ci/run` (netlists, 164 tests and the whole sign-off run) took 1447 s, 24
+minutes, on a machine with 8 cores. The trim bench is most of it: 25 runs of
+about 5 minutes each on one core. On 2 cores the run was not timed; by the
+same count it would take about an hour and a half.
