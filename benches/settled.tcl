@@ -23,23 +23,24 @@ proc require {name} {
 # messages are tolerated here only because the final point is checked below
 set tolerated {out of range for \^}
 
-# with strict 0 a failed exit is only recorded, for a caller that first checks
-# whether the operating point was the right one
-proc run_ngspice {deck log {strict 1}} {
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    set ::last_run [dict create status $status message $message]
+# writes the deck, runs it, and returns its exit message (empty when it ended
+# well) and its log; the caller decides what a failed exit means
+proc run_ngspice {deck text log} {
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    if {![catch {exec ngspice -b $deck >& $log} message]} {
+        set message {}
+    }
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {$status && $strict} {
-        fail "ngspice failed on [file tail $deck]: $message"
-    }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error} $line] && ![regexp $::tolerated $line]} {
             fail "ngspice reported '$line' on [file tail $deck], see $log"
         }
     }
-    return $text
+    return [list $message $text]
 }
 
 set root [pwd]
@@ -79,10 +80,11 @@ set deck [file join $work power_up.sp]
 set voltages {}
 foreach step {500n 200n 100n} {
     file delete $state
-    set handle [open $deck w]
-    puts $handle "$title, power-up\n$top\n.control\nset num_threads=1\nset filetype=ascii\ntran 200n ${settle}u [expr {$settle - 1}]u $step uic\nwrite $state\n.endc\n.end"
-    close $handle
-    run_ngspice $deck [file join $work power_up.log]
+    lassign [run_ngspice $deck "$title, power-up\n$top\n.control\nset num_threads=1\nset filetype=ascii\ntran 200n ${settle}u [expr {$settle - 1}]u $step uic\nwrite $state\n.endc\n.end" \
+        [file join $work power_up.log]] message
+    if {$message ne ""} {
+        fail "ngspice failed on the power-up: $message"
+    }
     if {[catch {raw::last_voltages $state} voltages]} {
         fail $voltages
     }
@@ -119,10 +121,8 @@ foreach node $nodes {
 # iteration, for the rare point where the nodesets alone let it wander
 set deck [file join $work small_signal.sp]
 foreach {directive options} {.nodeset {} .ic {.option noopiter}} {
-    set handle [open $deck w]
-    puts $handle "$title\n$top\n[raw::node_lines $voltages $directive]\n$options\n.control\nset num_threads=1\nop\n[join $probes \n]\n$control\n.endc\n.end"
-    close $handle
-    set log [run_ngspice $deck [file join $work small_signal.log] 0]
+    lassign [run_ngspice $deck "$title\n$top\n[raw::node_lines $voltages $directive]\n$options\n.control\nset num_threads=1\nop\n[join $probes \n]\n$control\n.endc\n.end" \
+        [file join $work small_signal.log]] message log
     set left {}
     foreach node $nodes {
         if {![regexp -line "^state [string map {. \\.} $node] = (\\S+)\$" $log -> value]
@@ -142,8 +142,8 @@ foreach {directive options} {.nodeset {} .ic {.option noopiter}} {
 if {[llength $left] > 0} {
     fail "operating point left the power-up state"
 }
-if {[dict get $::last_run status]} {
-    fail "ngspice failed on [file tail $deck]: [dict get $::last_run message]"
+if {$message ne ""} {
+    fail "ngspice failed on the small-signal run: $message"
 }
 foreach line [split $log \n] {
     if {[regexp {^[a-z][a-z0-9_]* = \S+$} $line] && ![string match "state *" $line]} {

@@ -31,8 +31,8 @@ proc simulate {name deck} {
     }
 }
 
-# the regulator at tt, 27 C, from the input waveform given; writes TAG.dat
-proc transient {tag load input analysis} {
+# the regulator at tt, 27 C, fed from the input given; writes the vectors to TAG.dat
+proc regulator {tag load input analysis {vectors {v(out) v(vin)}}} {
     simulate $tag "$tag, $load A
 [header 27]
 .param iload=$load
@@ -43,7 +43,7 @@ xload out 0 bench_load
 .control
 set num_threads=1
 $analysis
-wrdata $tag.dat v(out) v(vin)
+wrdata $tag.dat $vectors
 .endc
 .end"
 }
@@ -62,19 +62,7 @@ set curves {}
 foreach vin {1.9 3.7} {
     foreach load {0 1e-4} {
         set tag vt_${vin}_$load
-        simulate $tag "output over temperature, $vin V, $load A
-[header 27]
-.param iload=$load
-vsup sup 0 $vin
-rsup sup vin 1
-xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
-xload out 0 bench_load
-.control
-set num_threads=1
-dc temp -40 85 5
-wrdata $tag.dat v(out)
-.endc
-.end"
+        regulator $tag $load $vin "dc temp -40 85 5" v(out)
         lappend curves "'$tag.dat' using 1:2 with lines title '$vin V, [expr {$load * 1e6}] uA'"
     }
 }
@@ -89,7 +77,7 @@ plot [join $curves {, }]"
 set curves {}
 foreach load {0 1e-4} {
     set tag startup_$load
-    transient $tag $load "pwl(0 0 1u 0 11u 3.3)" "tran 50n 120u 0 500n uic"
+    regulator $tag $load "pwl(0 0 1u 0 11u 3.3)" "tran 50n 120u 0 500n uic"
     lappend curves "'$tag.dat' using (\$1*1e6):2 with lines title 'VOUT, [expr {$load * 1e6}] uA'"
 }
 lappend curves "'startup_0.dat' using (\$1*1e6):4 with lines dashtype 2 title 'VIN'"
@@ -149,7 +137,7 @@ plot [join $curves {, }]"
 set curves {}
 foreach load {0 1e-4} {
     set tag line_$load
-    transient $tag $load "pwl(0 0 11.2u 3.7 100u 3.7 105.45u 1.9 200u 1.9 205.45u 3.7)" "tran 20n 260u 0 500n uic"
+    regulator $tag $load "pwl(0 0 11.2u 3.7 100u 3.7 105.45u 1.9 200u 1.9 205.45u 3.7)" "tran 20n 260u 0 500n uic"
     lappend curves "'$tag.dat' using (\$1*1e6):2 with lines title 'VOUT, [expr {$load * 1e6}] uA'"
 }
 lappend curves "'line_0.dat' using (\$1*1e6):4 axes x1y2 with lines dashtype 2 title 'VIN'"
