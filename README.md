@@ -112,6 +112,7 @@ the curves of the datasheet (needs gnuplot).
   [divider and trim](doc/blocks/mirdo_trim.rst), [trim inputs](doc/blocks/mirdo_trim_in.rst),
   [trim bench](doc/blocks/trim_bench.rst)
 - [Design failures](doc/failures/)
+- [Attempts at unmet rows](doc/attempts/)
 
 ## CI time
 
