@@ -4,11 +4,13 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := mirdo_bias mirdo_ea_core mirdo_vbe mirdo_driver mirdo_pass mirdo_trim mirdo_trim_in
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists typical test signoff check clean characterise plots
+.PHONY: all netlists layout typical test signoff check clean characterise plots layout-plots
 
 all: netlists
 
@@ -20,8 +22,17 @@ build/xschem/%.spice: xschem/%.sch | build/xschem build/home/.xschem
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	test -s $@
 
-build/xschem build/home/.xschem:
+build/xschem build/home/.xschem build/layout:
 	mkdir -p $@
+
+layout: $(LAYOUTS)
+
+# each script draws one cell with the kit's generators and writes its GDS
+# into the folder it runs in
+build/layout/%.gds: layout/%.tcl | build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
+	test -s $@
 
 # the regulator at typical, 3.3 V, 27 C, nominal code, 0 and 100 uA
 typical: netlists
@@ -30,7 +41,7 @@ typical: netlists
 test: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -47,3 +58,13 @@ clean:
 # datasheet curves (needs gnuplot); the PNGs are committed with this generator
 plots: netlists
 	tclsh doc/plots/plots.tcl
+
+# pictures of the drawn cells (needs klayout); the PNGs are committed with
+# this generator
+LAYOUT_PLOTS := $(patsubst layout/%.tcl,doc/plots/%_layout.png,$(wildcard layout/*.tcl))
+
+layout-plots: $(LAYOUT_PLOTS)
+
+doc/plots/%_layout.png: build/layout/%.gds doc/plots/layout.py
+	klayout -zz -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp -r doc/plots/layout.py
