@@ -1171,35 +1171,3 @@ C {lab_pin.sym} 0 2770 0 0 {name=l336 lab=low_70}
 C {lab_pin.sym} 0 2830 0 0 {name=l337 lab=BOT}
 C {lab_pin.sym} -20 2800 0 0 {name=l338 lab=VSS}
 T {lower span sets f0} 15 2840 0 0 0.15 0.15 {}
-C {devices/capa.sym} -600 500 0 0 {name=Cw1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -600 470 0 0 {name=l351 lab=TOP}
-C {lab_pin.sym} -600 530 0 0 {name=l352 lab=VSS}
-T {estimated wire load} -580 540 0 0 0.15 0.15 {}
-C {devices/capa.sym} -400 500 0 0 {name=Cw2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -400 470 0 0 {name=l353 lab=TAPU}
-C {lab_pin.sym} -400 530 0 0 {name=l354 lab=VSS}
-T {estimated wire load} -380 540 0 0 0.15 0.15 {}
-C {devices/capa.sym} -600 700 0 0 {name=Cw3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -600 670 0 0 {name=l355 lab=TAPL}
-C {lab_pin.sym} -600 730 0 0 {name=l356 lab=VSS}
-T {estimated wire load} -580 740 0 0 0.15 0.15 {}
-C {devices/capa.sym} -400 700 0 0 {name=Cw4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -400 670 0 0 {name=l357 lab=BOT}
-C {lab_pin.sym} -400 730 0 0 {name=l358 lab=VSS}
-T {estimated wire load} -380 740 0 0 0.15 0.15 {}
