@@ -1,0 +1,14 @@
+taps.ctl with BOT above TAPL over the sample of hold 0
+vtop top 0 dc 1.6
+vtapu tapu 0 dc 1.53
+vtapl tapl 0 dc 1.37
+vbot bot 0 pwl(0 1.4 25u 1.4 25.1u 0.7)
+rtop top 0 1k
+.control
+tran 100n 340u
+let t_first = 10e-6
+let t_hold = 10e-6
+source benches/lib/taps.ctl
+echo "taps_checked = 1"
+.endc
+.end
