@@ -58,6 +58,11 @@ separate instance with its substrate terminal on ``VSS``. Segments of other
 values are series or parallel groups of the unit. The width is one of the
 kit's standard xhigh_po widths, and the length sets the total current.
 
+Magic extracts a drawn unit as sky130_fd_pr__res_xhigh_po_1p41, which the
+kit's combined models define as res_xhigh_po at W = 1.41 um, so the layout
+simulates the same model as the schematic. LVS matches the layout against the
+schematic with either name, so the schematic keeps res_xhigh_po.
+
 .. list-table:: Unit resistance, from the schematic (one unit at 1.45 V, 10 mV across, 27 C)
    :header-rows: 1
 
@@ -236,8 +241,117 @@ about 0.1 mV at VOUT. An off switch sees a VSG of -0.3 V or less and at most
 1.9 V and 0.28 pA at 3.7 V (80 mV across, from the schematic), against a
 divider current of 0.3 uA.
 
-Estimated wire loads of 5 fF (Cw1 to Cw4) are placed on ``TOP``, ``TAPU``,
-``TAPL`` and ``BOT``.
+Layout
+------
+
+.. figure:: ../plots/mirdo_trim_layout.png
+   :width: 360px
+
+   The drawn cell, from ``build/layout/mirdo_trim.gds`` (``make layout`` and
+   ``make layout-plots``).
+
+``layout/mirdo_trim.tcl`` draws the cell in Magic with the kit's generators
+and wires it with plain paint. The 106 units and their dummies are one array
+of 3 rows by 38 columns from sky130_fd_pr__res_xhigh_po_1p41_draw, every unit
+vertical and in the same orientation, at a pitch of 1.89 um by 24.68 um. The
+generator rings the array with a 5 V p+ tap (mvpsd), which is ``VSS`` and the
+substrate terminal of every unit.
+
+.. list-table:: Array columns by row, counted from 0 at the left (columns 0 and 37 are dummies in every row)
+   :header-rows: 1
+
+   * - Row
+     - Columns 1 to 9
+     - Columns 10 to 27
+     - Columns 28 to 36
+   * - top
+     - lower span (9)
+     - trim segments in columns 10 to 26 (R17 at the left, R1 and R2 at the
+       right), lower span in column 27
+     - lower span (9)
+   * - middle
+     - lower span (9)
+     - tap span (18)
+     - lower span (9)
+   * - bottom
+     - lower span (9)
+     - lower span (18)
+     - lower span in 28 to 34, dummies in 35 and 36
+
+The tap span fills the middle 18 columns of the middle row, so its centroid is
+the centre of the array and a linear gradient in either direction moves
+R(TAPU to TAPL) and R(TOP to BOT) alike. The two spare places in the bottom row
+shift the centroid of the 106 units by 0.6 um across and 0.5 um down, against
+a unit pitch of 1.89 um. Every dummy has both ends on ``VSS``.
+
+Units that follow each other on one row are strapped in metal1 at the ends they
+share, and the chain turns between rows through metal1 bridges across the
+0.58 um gap between the rows. The lower span jumps once, in metal2 under the
+bottom row, from column 34 to column 27.
+
+The five switches stand in one row above the trim segments, M4 at the left to
+M0 at the right. Each is drawn by sky130_fd_pr__pfet_g5v0d10v5_draw as 12
+fingers of W = 10 um, L = 0.5 um with its 5 V n+ ring (mvnsd). The rings
+overlap, so the five share one n-well, which is tied to ``TOP`` on the right
+side of M0. Sources and drains meet on two metal2 bars across each switch, one
+bar per net shared by the two switches on it, and two metal3 tracks along the
+top edge of the array carry each switch net to its pad in the top row. The 12
+gate fingers of each switch are joined in metal1 along the top.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Layer
+   * - ``G4`` to ``G0``
+     - top, above M4 to M0
+     - metal2
+   * - ``TOP``
+     - top, right of M0
+     - metal2
+   * - ``BOT``, ``TAPU``, ``TAPL``
+     - bottom
+     - metal3
+   * - ``VSS``
+     - bottom, from the ring
+     - metal1
+
+The cell is 73.4 um by 93.5 um, 6866 um\ :sup:`2` (``mirdo_trim.area_um2``).
+It is clean in the kit's KLayout deck and in Magic's full rules, and LVS
+matches its 111 devices and 10 ports, in ``signoff run signoff/mirdo_trim.toml``.
+
+.. list-table:: Extracted capacitance to VSS, from ``signoff extract signoff/mirdo_trim.toml``
+   :header-rows: 1
+
+   * - Net
+     - To ``VSS``
+     - Total, with coupling
+   * - ``TOP`` (with the n-well)
+     - 89.2 fF
+     - 142.7 fF
+   * - ``TAPU``
+     - 7.0 fF
+     - 28.8 fF
+   * - ``TAPL``
+     - 4.5 fF
+     - 6.7 fF
+   * - ``BOT``
+     - 6.7 fF
+     - 8.0 fF
+
+The wiring of the whole cell is 391.1 fF (``mirdo_trim.wiring_fF``).
+
+In the extracted netlist (``build/extracted/mirdo_trim.spice``) Magic numbers
+the devices ``X0`` to ``X173`` in no order of the chain. The 106 units and the 8
+dummies are sky130_fd_pr__res_xhigh_po_1p41 with ``l=20`` and no ``w``, each
+dummy written as ``VSS VSS VSS``; every switch is 12 devices of ``w=10``. The
+ports and the switch nodes ``below1``, ``below2``, ``below4`` and ``below8``
+keep their schematic names. The other nodes of the chain are named by the
+position of a point on them, ``net_X_Y`` in um with ``n`` for a minus sign (for
+example ``net_n33_78_12_6``). Exactly one unit has ``BOT`` as a terminal, the
+last of the lower span; its terminal order, like that of every unit, follows
+the drawing and not the schematic.
 
 Trim steps
 ----------
@@ -314,6 +428,53 @@ The largest step is the carry from k = -1 to 0, where four switches turn on and
 one turns off, so it carries about three switch resistances more than the
 others.
 
+.. list-table:: F over all 32 codes, divider alone, extracted layout, gates at 0 V or 1.9 V, ``trim_steps`` testbench
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - F at code 0
+     - Smallest step
+     - Largest step
+   * - tt
+     - 27 C
+     - 5.391
+     - 0.510%
+     - 0.530%
+   * - ss
+     - -40 C
+     - 5.391
+     - 0.511%
+     - 0.528%
+   * - ff
+     - 85 C
+     - 5.391
+     - 0.509%
+     - 0.532%
+   * - sf
+     - -40 C
+     - 5.391
+     - 0.510%
+     - 0.529%
+   * - fs
+     - -40 C
+     - 5.390
+     - 0.511%
+     - 0.525%
+
+The ``trim_steps`` testbench holds ``TOP`` at 1.6 V and ``BOT`` at the emitter
+voltage (0.69 V at 27 C, falling 1.65 mV/K) and counts through the codes, 10 us
+each, with every gate driven to 0 V or the input through 100 kohm, the
+on-resistance of the PMOS of the ``mirdo_trim_in`` inverter at 1.9 V. Its rows
+in ``signoff/mirdo_trim.toml`` hold every step between 0.25% and 0.75% with the
+input at 1.9 V at all five corners. At sf the schematic gives 0.510% and 0.529%
+in the same testbench.
+
+With the extracted divider in the regulator, ``codes`` at sf gives steps from
+0.506% to 0.534% and F = 5.391 at code 0, as the schematic does (0.507% and
+0.534%), and ``function`` at tt gives 1.6067 V at 0 A and 1.6012 V at 100 uA,
+within 10 uV of the schematic.
+
 With the kit's mismatch switched on (tt, 27 C, twelve seeds, divider alone),
 F at code 0 spread 5.586 to 5.633 (sigma 0.23%, about 2.1 mV at VOUT) and the
 steps stayed between 0.472% and 0.569%.
@@ -328,6 +489,11 @@ the divider must start its operating point near the regulated state
 (``.nodeset`` on ``VOUT`` and the taps), or skip the first iteration
 (``.option noopiter``), and must check every operating point for sanity.
 
+A gate edge couples into the divider through the switches' gate-drain
+capacitance. At the carry from k = -1 to 0, where ``G4`` rises and ``G0`` to
+``G3`` fall, ``TAPU`` rises about 0.2 V above ``TOP`` for a moment, so a check
+of the tap order must look at settled points only.
+
 A trim step is 0.5% of a tap span of about 0.16 V, 0.8 mV. With ngspice's
 default ``reltol`` of 1e-3 the steps read from node voltages scattered from
 0.42% to 0.55%, against 0.49% to 0.51% at 1e-6. The ``codes`` bench on the
@@ -339,8 +505,10 @@ Runs
 
 The figures above come from ngspice 45 in batch mode with signoff's start-up
 lines (one thread, HSPICE compatibility) and the kit's corner models, with the
-resistor corner that the project's corners use. The decks were scratch
-testbenches and are not kept in the project.
+resistor corner that the project's corners use. The figures before the
+layout came from scratch testbenches that are not kept in the project; those of
+the layout and the extracted netlist come from the project's own benches and
+configurations named below.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +530,13 @@ testbenches and are not kept in the project.
      - the ``codes`` deck around the stand-in described above
    * - mismatch spread
      - the divider-alone testbench with ``MC_MM_SWITCH=1`` and seeds 1 to 12
+   * - steps of the extracted divider alone
+     - ``signoff run signoff/mirdo_trim.toml`` (``benches/trim_steps.sp``), and
+       ``signoff sim signoff/mirdo_trim.toml trim_steps --corner sf
+       --schematic`` for the schematic
+   * - the regulator with the extracted divider
+     - ``signoff sim signoff/mirdo.toml function --corner tt`` and ``codes
+       --corner sf``, each also with ``--schematic``
+   * - layout figures and capacitance
+     - ``signoff run signoff/mirdo_trim.toml`` and ``signoff extract
+       signoff/mirdo_trim.toml``
