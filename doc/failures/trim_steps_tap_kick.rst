@@ -8,8 +8,9 @@ The first ``trim_steps`` testbench checked that ``TOP``, ``TAPU``, ``TAPL``
 and ``BOT`` stayed in that order at every time point of the transient, to
 catch a false solution of the divider's behavioural resistors. The extracted
 divider failed it at sf, 1.9 V, -40 C: ``TAPU`` stood 0.198 V above ``TOP`` at
-170.02 us, 20 ns after the carry from code -1 to code 0. At the ends of the
-32 holds the order held and the steps read 0.510% to 0.529%.
+170.017 us, 17 ns after the carry from code -1 to code 0, and above ``TOP``
+from 170.005 us to 170.078 us. At the ends of the 32 holds the order held and
+the steps read 0.510% to 0.529%.
 
 Cause
 -----
@@ -17,8 +18,8 @@ Cause
 At the carry ``G4`` rises from 0 V to 1.9 V and ``G0`` to ``G3`` fall. The
 gate-drain capacitance of M4, a 120 um switch whose drain is ``TAPU``, lifts
 the tap faster than the divider's hundreds of kilohms can hold it, so the
-order breaks for a few hundred nanoseconds. The circuit is right and the check
-was too strict.
+order breaks for about 70 ns. The circuit is right and the check was too
+strict.
 
 Fix
 ---
