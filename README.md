@@ -87,11 +87,13 @@ xschem and signoff:
 
 ```
 make typical      # the regulator at typical, 3.3 V, 27 C: prints VOUT at 0 and 100 uA
-make check        # netlists, the project's tests, signoff run, then signoff/pending
+make layout       # the drawn cells' GDS, from layout/*.tcl by Magic, into build/layout
+make check        # netlists, layouts, the project's tests, signoff run, then signoff/pending
 ```
 
 `.ci/run` installs what it needs and calls `make check`. `make plots` redraws
-the curves of the datasheet (needs gnuplot).
+the curves of the datasheet (needs gnuplot), and `make layout-plots` the
+pictures of the drawn cells (needs klayout).
 
 ## Layout of the repository
 
@@ -99,8 +101,9 @@ the curves of the datasheet (needs gnuplot).
 |---|---|
 | `xschem/` | leaf cells: mirdo_bias, mirdo_ea_core, mirdo_vbe, mirdo_driver, mirdo_pass, mirdo_trim, mirdo_trim_in |
 | `spice/` | the levels above them: mirdo_core (with its SENSE port) and mirdo |
+| `layout/` | Magic scripts of the drawn cells: mirdo_trim |
 | `benches/` | testbenches, one per bench of `signoff/mirdo.toml`; `benches/lib/` holds the measurement scripts and fixtures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (mirdo, and mirdo_trim for its layout), the locked limits and the pending list |
 | `tests/` | tests of the measurement code (`tclsh tests/all.tcl`), with their inputs in `tests/cases/` |
 | `doc/` | the datasheet, block notes, the design review, failure notes and the curves |
 
