@@ -7,18 +7,19 @@ bbot bot 0 v = 0.69 - 1.65m * (temper - 27)
 xdut top bot tapu tapl g0 g1 g2 g3 g4 0 mirdo_trim
 
 * the codes count from -16 to 15, one every 10 us after the first 10 us; each
-* gate is driven to 0 or the input through 100 kohm, the on-resistance of the
-* mirdo_trim_in inverter's PMOS at 1.9 V (G4 takes the complement of bit 4)
+* gate is driven to 0 or the input through 64 kohm, the on-resistance of the
+* PMOS of the mirdo_trim_in inverter at 1.9 V, tt, 27 C (G4 takes the
+* complement of bit 4)
 vb0 d0 0 pulse(0 {vdd} 20u 10n 10n {10u - 10n} 20u)
 vb1 d1 0 pulse(0 {vdd} 30u 10n 10n {20u - 10n} 40u)
 vb2 d2 0 pulse(0 {vdd} 50u 10n 10n {40u - 10n} 80u)
 vb3 d3 0 pulse(0 {vdd} 90u 10n 10n {80u - 10n} 160u)
 vb4 d4 0 pwl(0 0 170u 0 {170u + 10n} {vdd})
-rb0 d0 g0 100k
-rb1 d1 g1 100k
-rb2 d2 g2 100k
-rb3 d3 g3 100k
-rb4 d4 g4 100k
+rb0 d0 g0 64k
+rb1 d1 g1 64k
+rb2 d2 g2 64k
+rb3 d3 g3 64k
+rb4 d4 g4 64k
 
 * a step is 0.5% of a 0.14 V tap span, which the default tolerance blurs
 .option reltol=1e-5

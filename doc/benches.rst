@@ -75,7 +75,7 @@ transient that fails that check is run again with 0.2 us steps.
 The configuration of the drawn divider, ``signoff/mirdo_trim.toml``, has one
 bench of its own, ``trim_steps``. It holds ``mirdo_trim`` alone between 1.6 V
 at ``TOP`` and the emitter voltage at ``BOT``, counts its gates through the 32
-F codes, 10 us each, from 0 V or ``{vdd}`` through 100 kohm, and prints
+F codes, 10 us each, from 0 V or ``{vdd}`` through 64 kohm, and prints
 ``step_min_pct``, ``step_max_pct`` and ``f_nominal`` by ``codes.ctl``. Before
 that, ``taps.ctl`` checks that the taps lie in order between ``TOP`` and
 ``BOT`` at the end of every hold; it is tested in ``tests/taps.test``.

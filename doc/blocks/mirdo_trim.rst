@@ -464,10 +464,11 @@ others.
 
 The ``trim_steps`` testbench holds ``TOP`` at 1.6 V and ``BOT`` at the emitter
 voltage (0.69 V at 27 C, falling 1.65 mV/K) and counts through the codes, 10 us
-each, with every gate driven to 0 V or the input through 100 kohm, the
-on-resistance of the PMOS of the ``mirdo_trim_in`` inverter at 1.9 V. Its rows
+each, with every gate driven to 0 V or the input through 64 kohm, the
+on-resistance of the PMOS of the ``mirdo_trim_in`` inverter at 1.9 V (tt,
+27 C). Its rows
 in ``signoff/mirdo_trim.toml`` hold every step between 0.25% and 0.75% with the
-input at 1.9 V at all five corners. At sf the schematic gives 0.510% and 0.529%
+input at 1.9 V at all five corners. At sf the schematic gives 0.510% and 0.530%
 in the same testbench.
 
 With the extracted divider in the regulator, ``codes`` at sf gives steps from
