@@ -492,8 +492,9 @@ the divider must start its operating point near the regulated state
 
 A gate edge couples into the divider through the switches' gate-drain
 capacitance. At the carry from k = -1 to 0, where ``G4`` rises and ``G0`` to
-``G3`` fall, ``TAPU`` rises 0.2 V above ``TOP`` for about 70 ns (sf, -40 C,
-extracted), so a check of the tap order must look at settled points only.
+``G3`` fall, ``TAPU`` rises 0.23 V above ``TOP`` for about 70 ns (sf, -40 C,
+extracted, gates driven through 64 kohm), so a check of the tap order must
+look at settled points only.
 
 A trim step is 0.5% of a tap span of about 0.16 V, 0.8 mV. With ngspice's
 default ``reltol`` of 1e-3 the steps read from node voltages scattered from

@@ -4,7 +4,8 @@ Tap order broken by a gate edge
 Seen
 ----
 
-The first ``trim_steps`` testbench checked that ``TOP``, ``TAPU``, ``TAPL``
+The first ``trim_steps`` testbench, with its gates driven through 100 kohm,
+checked that ``TOP``, ``TAPU``, ``TAPL``
 and ``BOT`` stayed in that order at every time point of the transient, to
 catch a false solution of the divider's behavioural resistors. The extracted
 divider failed it at sf, 1.9 V, -40 C: ``TAPU`` stood 0.198 V above ``TOP`` at
