@@ -5,9 +5,9 @@ Seen
 ----
 
 The first ``trim_steps`` testbench, with its gates driven through 100 kohm,
-checked that ``TOP``, ``TAPU``, ``TAPL``
-and ``BOT`` stayed in that order at every time point of the transient, to
-catch a false solution of the divider's behavioural resistors. The extracted
+checked that ``TOP``, ``TAPU``, ``TAPL`` and ``BOT`` stayed in that order at
+every time point of the transient, to catch a false solution of the divider's
+behavioural resistors. The extracted
 divider failed it at sf, 1.9 V, -40 C: ``TAPU`` stood 0.198 V above ``TOP`` at
 170.017 us, 17 ns after the carry from code -1 to code 0, and above ``TOP``
 from 170.005 us to 170.078 us. At the ends of the 32 holds the order held and
