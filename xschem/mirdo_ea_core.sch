@@ -785,46 +785,3 @@ C {lab_pin.sym} 2220 730 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 2180 700 0 0 {name=l167 lab=A}
 C {lab_pin.sym} 2220 700 0 1 {name=l168 lab=VSS}
 T {long bottom sets the ratio} 2260 740 0 0 0.15 0.15 {}
-T {estimated wire loads} 3400 240 0 0 0.15 0.15 {}
-C {capa.sym} 3400 400 0 0 {name=Cw1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3400 370 0 1 {name=l169 lab=S}
-C {lab_pin.sym} 3400 430 0 1 {name=l170 lab=VSS}
-C {capa.sym} 3550 400 0 0 {name=Cw2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3550 370 0 1 {name=l171 lab=PU}
-C {lab_pin.sym} 3550 430 0 1 {name=l172 lab=VSS}
-C {capa.sym} 3700 400 0 0 {name=Cw3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3700 370 0 1 {name=l173 lab=D2}
-C {lab_pin.sym} 3700 430 0 1 {name=l174 lab=VSS}
-C {capa.sym} 3850 400 0 0 {name=Cw4
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3850 370 0 1 {name=l175 lab=A}
-C {lab_pin.sym} 3850 430 0 1 {name=l176 lab=VSS}
-C {capa.sym} 4000 400 0 0 {name=Cw5
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 4000 370 0 1 {name=l177 lab=INP}
-C {lab_pin.sym} 4000 430 0 1 {name=l178 lab=VSS}
-C {capa.sym} 4150 400 0 0 {name=Cw6
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 4150 370 0 1 {name=l179 lab=INN}
-C {lab_pin.sym} 4150 430 0 1 {name=l180 lab=VSS}
