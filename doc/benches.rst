@@ -79,3 +79,12 @@ F codes, 10 us each, from 0 V or ``{vdd}`` through 64 kohm, and prints
 ``step_min_pct``, ``step_max_pct`` and ``f_nominal`` by ``codes.ctl``. Before
 that, ``taps.ctl`` checks that the taps lie in order between ``TOP`` and
 ``BOT`` at the end of every hold; it is tested in ``tests/taps.test``.
+
+The configuration of the drawn error amplifier, ``signoff/mirdo_ea_core.toml``,
+has one bench of its own, ``ea_balance``. It holds ``mirdo_ea_core`` alone with
+``VB`` from a diode-connected VB unit on 25 nA (falling 2.3e-3/K), ``INN`` at
+1.37 V, and ``PU`` and ``A`` driving three pull-up and three pull-down units
+of ``mirdo_driver`` into a node held at ``{vdd}`` - 0.8 V. A DC sweep of
+``INP`` finds where the current into that node changes sign, and
+``balance.ctl`` prints ``dvgs_mv``, ``INP`` - ``INN`` there. It is tested in
+``tests/balance.test``.

@@ -129,11 +129,11 @@ Second review
      - No bench places the extracted amplifier and trim array in the
        regulator, so layout loading of the taps escapes the rows.
      - serious
-     - Not built yet: the layouts come next. The extracted netlists of
-       mirdo_ea_core and mirdo_trim must replace their schematics in every
-       regulator bench, and those figures are to be labelled partly
-       extracted.
-     - pending (layouts and extracted rows).
+     - Both cells are drawn, and their extracted netlists replace their
+       schematics in every regulator bench. With both, function (tt) and
+       dropout (sf) agree with the schematic within 0.1 mV. The whole run is
+       still to be made.
+     - every regulator bench, and pending (extracted_regulator).
    * - 3
      - Strong-inversion PMOS loads leave the pair no headroom at sf, -40 C,
        1.9 V.

@@ -101,9 +101,9 @@ pictures of the drawn cells (needs klayout).
 |---|---|
 | `xschem/` | leaf cells: mirdo_bias, mirdo_ea_core, mirdo_vbe, mirdo_driver, mirdo_pass, mirdo_trim, mirdo_trim_in |
 | `spice/` | the levels above them: mirdo_core (with its SENSE port) and mirdo |
-| `layout/` | Magic scripts of the drawn cells: mirdo_trim |
+| `layout/` | Magic scripts of the drawn cells: mirdo_trim, mirdo_ea_core |
 | `benches/` | testbenches, one per bench of `signoff/mirdo.toml`; `benches/lib/` holds the measurement scripts and fixtures |
-| `signoff/` | the sign-off configurations (mirdo, and mirdo_trim for its layout), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (mirdo, and mirdo_trim and mirdo_ea_core for their layouts), the locked limits and the pending list |
 | `tests/` | tests of the measurement code (`tclsh tests/all.tcl`), with their inputs in `tests/cases/` |
 | `doc/` | the datasheet, block notes, the design review, failure notes and the curves |
 
@@ -112,6 +112,7 @@ pictures of the drawn cells (needs klayout).
 - [Datasheet](doc/datasheet.rst)
 - [Design review](doc/design_review.rst)
 - Block notes: [core](doc/blocks/mirdo_core.rst), [bias](doc/blocks/mirdo_bias.rst),
+  [error amplifier](doc/blocks/mirdo_ea_core.rst),
   [divider and trim](doc/blocks/mirdo_trim.rst), [trim inputs](doc/blocks/mirdo_trim_in.rst),
   [trim bench](doc/blocks/trim_bench.rst)
 - [Design failures](doc/failures/)
