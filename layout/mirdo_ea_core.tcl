@@ -32,7 +32,7 @@ proc stack {x y} {
 
 # a kit device of the 5 V kind with its own guard ring, centred on x y
 proc device {name kind w l x y args} {
-    box 0 0 0 0
+    box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${kind}_g5v0d10v5 $name w $w l $l guard 1 {*}$args
     select cell $name
     set b [box values]
@@ -41,7 +41,7 @@ proc device {name kind w l x y args} {
     select clear
 }
 
-# ring tie: a contact from metal1 down to the guard ring's local interconnect
+# metal1 down to a guard ring's local interconnect
 proc tie {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
@@ -53,17 +53,15 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port $name make $index
 }
 
-# the generator puts the drain on the left and the source on the right;
-# every device below keeps that orientation
-
-# NMOS rings stand 0.035 um further out than the generator's, so that the
-# n-tip implants of two units on one shared ring side are 0.7 um apart
-# (hvntm.2); where two kinds of device share a ring side, one of them draws
-# no contacts there
+# The generator puts the drain strip on the left and the source strip on the
+# right, each 0.145 um outside the gate, and no device here is turned. Its
+# NMOS rings are moved 0.035 um further out, because two units on a shared
+# ring side would otherwise have their n-tip implants 0.68 um apart
+# (hvntm.2 wants 0.7 um). Where two kinds of device share a ring side, one
+# of them draws no contacts there, because their contacts do not line up.
 set nring 0.56
 
-# input pair, 5 x 5 units of W 1 um, L 20 um whose rings overlap; the outer
-# ring of sixteen are dummies, M1 is the centre of the inner 3 x 3
+# input pair array, M1 in the centre
 set col [expr {2 * (10.29 + $nring)}]
 set row 2.93
 proc col_x {c} {expr {$::col * $c}}
@@ -84,8 +82,7 @@ for {set r 0} {$r < 5} {incr r} {
     }
 }
 
-# dummies: drain and source strapped to the gate, the gate tied to the ring
-# on the side away from the pair
+# dummies strapped to their gates, tied to the ring below (above in the top row)
 for {set r 0} {$r < 5} {incr r} {
     for {set c 0} {$c < 5} {incr c} {
         if {![string match MD* $unit($r,$c)]} continue
@@ -102,8 +99,7 @@ for {set r 0} {$r < 5} {incr r} {
     }
 }
 
-# sources of the inner columns on one line each, drains of the outer
-# columns likewise, the centre column's drains one unit at a time
+# source and drain lines of the core columns
 for {set c 1} {$c <= 3} {incr c} {
     set x [col_x $c]
     rect m1 [expr {$x + 10.19}] [expr {[row_y 1] - 0.5}] [expr {$x + 10.49}] [expr {[row_y 3] + 0.5}]
@@ -116,7 +112,7 @@ for {set c 1} {$c <= 3} {incr c} {
     }
 }
 
-# D2 on metal3 across rows 1 and 3, PU out to the left along row 2
+# D2 buses and PU
 foreach r {1 3} {
     set y [row_y $r]
     foreach c {1 2 3} {stack [expr {[col_x $c] - 10.34}] $y}
@@ -127,8 +123,7 @@ set pu_x -12.5
 stack [expr {[col_x 2] - 10.34}] [row_y 2]
 rect m3 [expr {$pu_x - 0.17}] [expr {[row_y 2] - 0.17}] [expr {[col_x 2] - 10.34}] [expr {[row_y 2] + 0.17}]
 
-# gates: INN on one metal2 line per inner column, INP on its own line, both
-# up to metal3 above the array
+# INN and INP
 set inn_y 14.4
 set inp_y 15.2
 set right_x 101.5
@@ -148,8 +143,7 @@ rect m2 [expr {$x - 0.2}] [expr {[row_y 2] + 0.775}] [expr {$x + 0.2}] $inp_y
 via2 $x $inp_y
 rect m3 $x [expr {$inp_y - 0.17}] $right_x [expr {$inp_y + 0.17}]
 
-# tail: eight VB units and MVCS in one row under the array, their rings on
-# the array's bottom ring
+# tail row and MVCS
 set tail_y [expr {-$row}]
 set tail_pitch [expr {2 * (4.29 + $nring)}]
 set tail_x0 [expr {2 * $col - 4 * $tail_pitch}]
@@ -158,17 +152,17 @@ proc tail_x {k} {expr {$::tail_x0 + $::tail_pitch * $k}}
 set tail_names {MT1 MT2 MT3 MT4 MT5 MT6 MT7 MT8 MVCS}
 for {set k 0} {$k < 9} {incr k} {
     device [lindex $tail_names $k] nfet 1 8 [tail_x $k] $tail_y set_x_to_guard $nring gtc 0
-    # source to the ring on its right
+    # source to the ring
     set x [tail_x $k]
     rect m1 [expr {$x + 4.03}] [expr {$tail_y - 0.2}] [expr {$x + $tail_ring + 0.15}] [expr {$tail_y + 0.2}]
     tie [expr {$x + $tail_ring}] $tail_y
 }
 
-# VB along the top gate strips
+# VB rail
 set vb_y [expr {$tail_y + 0.775}]
 rect m1 -13.0 [expr {$vb_y - 0.115}] [expr {[tail_x 8] + 3.98}] [expr {$vb_y + 0.115}]
 
-# S: tail drains on metal2, and one metal2 line down from each source line
+# S to the tail drains
 for {set k 0} {$k < 8} {incr k} {via1 [expr {[tail_x $k] - 4.145}] $tail_y}
 set s_right [expr {[col_x 3] + 10.34}]
 rect m2 [expr {[tail_x 0] - 4.145}] [expr {$tail_y - 0.2}] [expr {$s_right + 0.2}] [expr {$tail_y + 0.2}]
@@ -179,14 +173,12 @@ for {set c 1} {$c <= 3} {incr c} {
     rect m2 [expr {$x - 0.2}] $tail_y [expr {$x + 0.2}] [row_y 1]
 }
 
-# VSS along the tail's bottom ring, and up to the array's ring at the left
+# VSS rail
 set vss_y [expr {$tail_y - 1.465}]
 rect m1 -13.0 [expr {$vss_y - 0.15}] [expr {[tail_x 8] + $tail_ring + 0.2}] [expr {$vss_y + 0.15}]
 for {set k 0} {$k <= 9} {incr k} {tie [expr {[tail_x $k] - $tail_ring}] $vss_y}
 
-# PMOS loads in one row sharing their rings and n-well: MP1, then each
-# cascode left of its load, MP2C MP2 MP3C MP3, so both pairs sit two units
-# apart in the same orientation
+# PMOS loads, each cascode left of its load
 set p_y 28.0
 set p_pitch 5.63
 proc p_x {k} {expr {$::p_pitch * $k}}
@@ -194,12 +186,12 @@ foreach name {MP1 MP2C MP2 MP3C MP3} k {0 1 2 3 4} {
     device $name pfet 20 4 [p_x $k] $p_y
 }
 
-# MVC on the right of the row, sharing its left and bottom ring sides
+# MVC on the loads' n-well
 set mvc_x [expr {[p_x 4] + 2.815 + 10.815}]
 set mvc_y [expr {$p_y - 11.01 + 1.51}]
 device MVC pfet 1 20 $mvc_x $mvc_y glc 0
 
-# cascode nodes: source of each cascode strapped to the drain of its load
+# D2I and A3I
 foreach k {1 3} {
     set x [p_x $k]
     rect m1 [expr {$x + 2.03}] [expr {$p_y - 1.0}] [expr {$x + $p_pitch - 2.03}] [expr {$p_y + 1.0}]
@@ -209,7 +201,7 @@ foreach k {1 3} {
 rect m1 [expr {[p_x 0] - 2.26}] [expr {$p_y - 10.435}] [expr {[p_x 0] - 1.8}] [expr {$p_y - 9.8}]
 rect m1 [expr {$mvc_x - 10.26}] [expr {$mvc_y + 0.1}] [expr {$mvc_x - 9.8}] [expr {$mvc_y + 0.935}]
 
-# VIN: sources up to a metal1 bar on the top ring, which ties the n-well
+# VIN rail and n-well ties
 set vin_y [expr {$p_y + 11.01}]
 foreach k {0 2 4} {
     set x [p_x $k]
@@ -220,8 +212,7 @@ rect m1 [expr {$mvc_x + 10.19}] [expr {$mvc_y - 0.5}] [expr {$mvc_x + 10.5}] $vi
 rect m1 [expr {[p_x 0] - 2.96}] [expr {$vin_y - 0.15}] [expr {$mvc_x + 10.5}] [expr {$vin_y + 0.15}]
 for {set k 0} {$k < 5} {incr k} {tie [p_x $k] $vin_y}
 
-# D2: gates of MP2 and MP3 along the bottom, the drain of MP2C, and the
-# pair's D2 from below
+# D2 at the loads
 set d2_y [expr {$p_y - 10.32}]
 via1 [p_x 2] $d2_y
 via1 [p_x 4] $d2_y
@@ -232,13 +223,12 @@ rect m2 [expr {$x - 0.2}] [expr {$d2_y - 0.2}] [expr {[p_x 4] + 0.2}] [expr {$d2
 set x [expr {[col_x 1] - 10.34}]
 rect m2 [expr {$x - 0.2}] [row_y 3] [expr {$x + 0.2}] $d2_y
 
-# PU: drain of MP1 to the pair's metal3 on the left
+# PU at MP1
 stack [expr {[p_x 0] - 2.145}] $p_y
 rect m3 [expr {$pu_x - 0.17}] [expr {[row_y 2] - 0.17}] [expr {$pu_x + 0.17}] [expr {$p_y + 0.17}]
 rect m3 [expr {$pu_x - 0.17}] [expr {$p_y - 0.17}] [expr {[p_x 0] - 2.145}] [expr {$p_y + 0.17}]
 
-# VC: top gates of the cascodes, MVC's gate and drain, and down the right
-# side to MVCS
+# VC
 set vc_top [expr {$p_y + 10.32}]
 set vc_x 30.0
 set vc_low 16.3
@@ -254,20 +244,20 @@ set x [expr {[tail_x 8] - 4.145}]
 via1 $x $tail_y
 rect m2 $x [expr {$tail_y - 0.2}] $vc_right [expr {$tail_y + 0.2}]
 
-# node a: MNAT over MNA, right of the PMOS, rings shared
+# node-a diode
 set nat_x 51.5
 device MNAT nfet 20 2 $nat_x $p_y set_x_to_guard $nring
 set na_x [expr {$nat_x + 1.29 + 10.29 + 2 * $nring}]
 set na_y [expr {$p_y - 10.965 + 1.965}]
 device MNA nfet 2 20 $na_x $na_y set_x_to_guard $nring glc 0
 
-# MNAT diode, NAI strap, MNA source to its ring
+# MNAT diode, NAI, MNA source
 rect m1 [expr {$nat_x - 1.26}] [expr {$p_y + 9.7}] [expr {$nat_x - 0.8}] [expr {$p_y + 10.39}]
 rect m1 [expr {$nat_x + 1.03}] [expr {$na_y - 0.5}] [expr {$na_x - 10.03}] [expr {$na_y + 0.5}]
 rect m1 [expr {$na_x + 10.03}] [expr {$na_y - 0.3}] [expr {$na_x + 10.29 + $nring + 0.15}] [expr {$na_y + 0.3}]
 tie [expr {$na_x + 10.29 + $nring}] $na_y
 
-# A: drain of MP3C on metal3 to MNAT's drain, MNA's gate beside it
+# A
 set a_x [expr {[p_x 3] - 2.145}]
 stack $a_x $p_y
 stack [expr {$nat_x - 1.145}] $p_y
@@ -277,7 +267,7 @@ via1 [expr {$nat_x - 1.145}] $g_y
 via1 [expr {$na_x - 6.0}] $g_y
 rect m2 [expr {$nat_x - 1.145}] [expr {$g_y - 0.2}] [expr {$na_x - 6.0}] [expr {$g_y + 0.2}]
 
-# the node-a ring to the array's ring
+# node-a ring to the array's ring
 set x 70.0
 tie $x [expr {$na_y - 1.965}]
 tie $x [expr {[row_y 4] + 1.465}]
