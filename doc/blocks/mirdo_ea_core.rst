@@ -348,6 +348,15 @@ without trim, with F0 = 97/18 and the pnp's VBE of 0.816 V at -40 C and
 figures are 141.56 mV (ff, -40 C) and 190.79 mV (ss, 85 C). The 27 C figure at
 tt, 168.97 mV, agrees with the 168.8 mV of the characterise bench.
 
+With the kit's mismatch (20 fixed-seed samples, tt, 27 C, extracted), dVGS at
+balance spread from 161.4 mV to 177.7 mV with a sigma of 4.42 mV. That figure
+holds the pair, the amplifier's own mirrors and the six driver units of the
+testbench, each drawn as a separate device. Times F0 it is 24 mV at VOUT,
+close to the untrimmed sigma of the whole regulator (27.1 mV, row
+``untrimmed_sigma``, from the schematic).
+The mismatch model knows nothing of the placement, so gradients are not in
+it.
+
 The regulator with the drawn amplifier
 --------------------------------------
 
@@ -400,6 +409,9 @@ The figures come from ngspice 45 in batch mode with signoff's start-up lines
      - ``signoff sim signoff/mirdo_ea_core.toml ea_balance --corner tt --at
        temp=-40,27,85`` and the same at ss, ff, sf and fs, each also with
        ``--schematic``
+   * - mismatch spread
+     - ``signoff sim signoff/mirdo_ea_core.toml ea_balance --corner tt
+       --samples 20``
    * - the regulator
      - ``signoff sim signoff/mirdo.toml function --corner tt`` and
        ``dropout --corner sf``, each also with ``--schematic``
