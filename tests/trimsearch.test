@@ -86,6 +86,75 @@ test divider-6 {an empty netlist fails} -body {
     trim::divider_bottom {} mirdo_trim xcore.xtrim
 } -returnCodes error -result {no subcircuit mirdo_trim with a bottom port}
 
+test divider-7 {units of the kit's w=1.41 class sit one instance deeper} -body {
+    trim::divider_bottom [cells divider_cell_1p41.spice] mirdo_trim xcore.xtrim
+} -result {{@r.xcore.xtrim.xr44.x0.rend1[i]} -1}
+
+test divider-8 {flat extracted cell, renamed units and dummies, bottom written last} -body {
+    trim::divider_bottom [cells divider_extracted.spice] mirdo_trim xcore.xtrim
+} -result {{@r.xcore.xtrim.x9.x0.rend2[i]} 1}
+
+test divider-9 {flat extracted cell with the kit's plain unit} -body {
+    trim::divider_bottom [cells divider_extracted_plain.spice] mirdo_trim xcore.xtrim
+} -result {{@r.xcore.xtrim.x17.rend1[i]} -1}
+
+test divider-10 {two extracted units on the bottom fail} -body {
+    trim::divider_bottom [cells divider_extracted_two.spice] mirdo_trim xcore.xtrim
+} -returnCodes error -result {2 res_xhigh_po units of mirdo_trim on its bottom port BOT, 1 wanted}
+
+test divider-11 {a dummy on the bottom is no bottom unit} -body {
+    trim::divider_bottom [cells divider_extracted_dummy.spice] mirdo_trim xcore.xtrim
+} -returnCodes error -result {0 res_xhigh_po units of mirdo_trim on its bottom port BOT, 1 wanted}
+
+# the probe of a wrapped unit, read by ngspice from the kit's models: sign
+# times the vector is the current that the bottom source sinks
+proc probe_run {case} {
+    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+        sky130A libs.tech combined]
+    lassign [trim::divider_bottom [cells $case] mirdo_trim xcore.xtrim] vector sign
+    set work [file join $::here .. build test divider_probe]
+    file mkdir $work
+    set lines [list "divider probe of $case" \
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach file {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
+            models_resistors models_capacitors} {
+        lappend lines ".include [file join $kit continuous $file.spice]"
+    }
+    lappend lines ".include [file join $kit rescap res_typical__cap_typical.spice]" \
+        ".include [file join $::here cases $case]" \
+        ".subckt core TOP BOT VIN VSS" \
+        "xtrim TOP BOT tapu tapl VSS VIN VSS mirdo_trim" \
+        ".ends" \
+        "vin vin 0 1.6" "vbot bot 0 0.7" "xcore vin bot vin 0 core" \
+        ".control" "op" "print $vector i(vbot)" ".endc" ".end"
+    set deck [file join $work $case.sp]
+    set chan [open $deck w]
+    puts $chan [join $lines \n]
+    close $chan
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        error "ngspice failed on $deck"
+    }
+    set pattern "^[string map {. \\. [ \\[ ] \\] @ @} $vector] = (\\S+)$"
+    if {![regexp -line $pattern $output -> current]
+            || ![regexp -line {^i\(vbot\) = (\S+)$} $output -> sunk]} {
+        error "no value of $vector or i(vbot) from ngspice"
+    }
+    return [list [expr {$sign * $current}] $sunk]
+}
+
+customMatch same {apply {{expected actual} {
+    lassign $actual probe sunk
+    expr {$probe > 1e-6 && abs($probe / $sunk - 1) < 1e-6}
+}}}
+
+test divider-probe-1 {the wrapped unit's head carries the divider current} -body {
+    probe_run divider_extracted.spice
+} -match same -result {}
+
+test divider-probe-2 {the plain unit's head carries the divider current} -body {
+    probe_run divider_extracted_plain.spice
+} -match same -result {}
+
 # operating point sanity
 
 test point-1 {a regulating point passes} -body {

@@ -6,6 +6,12 @@ namespace eval trim {
 
     # R4 grows 6.5% a Vb step
     variable vb_step 0.065
+
+    # divider units, and the instance inside each that holds the kit's body
+    variable unit_models {
+        sky130_fd_pr__res_xhigh_po {}
+        sky130_fd_pr__res_xhigh_po_1p41 .x0
+    }
 }
 
 proc trim::require_numbers {what values {least 1}} {
@@ -40,27 +46,44 @@ proc trim::bits {code width} {
 
 # The divider current is read from the head resistor of the res_xhigh_po
 # unit at the divider bottom (the second port of the divider cell), because
-# the sense point also feeds the pnp. Returns {vector sign}, where sign turns
-# the vector into the current flowing down into the bottom.
+# the sense point also feeds the pnp. The cell may be the schematic or a flat
+# extracted netlist, whose units may be the kit's w=1.41 wrapper, which puts
+# the unit one instance (x0) deeper. A unit with both ends on one net is a
+# dummy. Returns {vector sign}, where sign turns the vector into the current
+# flowing down into the bottom.
 proc trim::divider_bottom {netlist cell instance} {
+    variable unit_models
     set ports {}
     set units {}
     set inside 0
-    foreach line [split [string map {"\n+" " "} $netlist] \n] {
+    regsub -all {\n[ \t]*\+} [string map {"\r" ""} $netlist] " " joined
+    foreach line [split $joined \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $fields 0] .subckt]} {
-            set inside [string equal [lindex $fields 1] $cell]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $fields 1] $cell]
             if {$inside} {
-                set ports [lrange $fields 2 end]
+                set ports [lmap field [lrange $fields 2 end] {
+                    if {[string first = $field] >= 0} break
+                    set field
+                }]
             }
             continue
         }
-        if {$inside && [string match -nocase .ends* [lindex $fields 0]]} {
+        if {[string match .ends* $first]} {
             set inside 0
             continue
         }
-        if {$inside && [string equal -nocase [lindex $fields 4] sky130_fd_pr__res_xhigh_po]} {
-            lappend units [lrange $fields 0 2]
+        if {!$inside || ![string match x* $first]} {
+            continue
+        }
+        set words [lmap field [lrange $fields 1 end] {
+            if {[string first = $field] >= 0} break
+            set field
+        }]
+        set model [string tolower [lindex $words end]]
+        if {[dict exists $unit_models $model] && [llength $words] >= 3} {
+            lappend units [list $first {*}[lrange $words 0 1] [dict get $unit_models $model]]
         }
     }
     if {[llength $ports] < 2} {
@@ -69,18 +92,21 @@ proc trim::divider_bottom {netlist cell instance} {
     set bottom [lindex $ports 1]
     set found {}
     foreach unit $units {
-        lassign $unit name first second
-        if {$first eq $bottom} {
-            lappend found [list $name rend1 -1]
-        } elseif {$second eq $bottom} {
-            lappend found [list $name rend2 1]
+        lassign $unit name low high inner
+        if {[string equal -nocase $low $high]} {
+            continue
+        }
+        if {[string equal -nocase $low $bottom]} {
+            lappend found [list $name$inner rend1 -1]
+        } elseif {[string equal -nocase $high $bottom]} {
+            lappend found [list $name$inner rend2 1]
         }
     }
     if {[llength $found] != 1} {
         error "[llength $found] res_xhigh_po units of $cell on its bottom port $bottom, 1 wanted"
     }
-    lassign [lindex $found 0] name head sign
-    return [list "@r.$instance.[string tolower $name].$head\[i\]" $sign]
+    lassign [lindex $found 0] path head sign
+    return [list "@r.$instance.$path.$head\[i\]" $sign]
 }
 
 # every voltage of the run must lie between 0 and the input, the pnp, fed
