@@ -100,9 +100,16 @@ proc ngspice::send {session commands} {
     set log [dict get $session log]
     incr marker
     set end "@@end $marker"
+    # a long batch (the nodesets) is logged by its ends, without its echoes
+    set long [expr {[llength $commands] > 20}]
     foreach command $commands {
-        puts $log "> $command"
+        if {!$long} {
+            puts $log "> $command"
+        }
         puts $chan $command
+    }
+    if {$long} {
+        puts $log "> [lindex $commands 0] ... [lindex $commands end] ([llength $commands] commands)"
     }
     puts $chan "echo $end"
     set started [clock milliseconds]
@@ -114,14 +121,18 @@ proc ngspice::send {session commands} {
             catch {close $chan}
             error "ngspice stopped during: [join $commands {; }]"
         }
-        puts $log $line
         if {$line eq $end} {
+            puts $log $line
             puts $log "([expr {[clock milliseconds] - $started}] ms)"
             break
         }
         if {[regexp {^ngspice \d+ -> } $line]} {
+            if {!$long} {
+                puts $log $line
+            }
             continue
         }
+        puts $log $line
         lappend lines $line
     }
     flush $log

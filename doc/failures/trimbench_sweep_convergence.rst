@@ -5,12 +5,11 @@ Seen
 ----
 
 In the trim testbench at tt, each operating point of the whole regulator
-needs gmin stepping. Within a ``dc temp`` sweep ngspice first tries to continue
-from the previous temperature, and this fails at most points, even with steps
-of 0.05 C or 1000 iterations, so every point costs about as much as a fresh
-operating point: 1 s to 10 s, or roughly 2000 Newton iterations of 2 ms on the
-1422 equations of the netlist. A 26-point sweep took 150 s to 225 s, and a run
-at one corner about 13 minutes.
+needed gmin stepping. Within a ``dc temp`` sweep every point cost about as
+much as a fresh operating point: 1 s to 10 s, or roughly 2000 Newton
+iterations of 2 ms on the 1422 equations of the netlist. A 26-point sweep took
+150 s to 225 s, and a run at one corner about 13 minutes. Steps of 0.05 C and
+1000 iterations changed nothing.
 
 At 3.7 V, no load, 25 C, with F code 11 and Vb code 3, dynamic and true gmin
 stepping and source stepping all failed, ngspice's transient start stopped with
@@ -19,31 +18,36 @@ stepping and source stepping all failed, ngspice's transient start stopped with
 Cause
 -----
 
-Not isolated. The bias generator alone shows the same behaviour: 18 of the 26
-points of a sweep from -40 C to 85 C restart with gmin stepping, whatever the
-values of ``reltol``, ``abstol``, ``vntol`` or ``itl2``, while single kit
-devices continue in about 6 iterations a point. Taking out its start-up
-devices (``XMS``, ``XMRA``, ``XMRB``, ``XCS``), ``RZ`` or all but one device
-of the M30 stack left it unchanged. Without the start-up devices the -40 C
-point settled in the zero-current state (VB at 1.3 mV), which shows that this
-state is also a solution of the DC equations.
+signoff's ngspice start-up file sets ``ngbehavior=hsa``. In this HSPICE
+compatibility mode ngspice-45 does not continue a dc sweep from the previous
+point: it runs the full operating point (junction guesses, then gmin and
+source stepping) at every point. One scratch deck of the regulator at tt,
+3.7 V, no load, F code -1, Vb code 0, swept from -40 C to 85 C in 5 C steps,
+needed gmin stepping at 26 of 26 points and 212 s with the mode, and at 3 of
+26 points and 25 s without it. Its 55 C point with the mode was the false
+point of 0.479 V described in "False operating points in the trim
+testbench". The mode also changes how the kit's models are read (VOUT came out
+0.22 mV lower without it), so the testbench keeps it.
 
 Fix
 ---
 
-None in the circuit yet. The testbench analyses each temperature as a sweep
-of one point of its own. At tt such a point took a median of 1.6 s against
-about 5 s within a longer sweep, and a run 4.3 minutes against 9. A point that fails is taken from a power-up transient, as described
-in "False operating points in the trim testbench". ``noopiter`` cut the first
-point at 27 C from 4.5 s to 1.0 s but gave false points, so it is not used.
-Fewer res_xhigh_po units in the divider (106 now) would shorten every
-iteration: the matrix load takes about 90% of the analysis time, and the
-divider alone needs as long a load per iteration (1.5 ms) as the whole
-regulator (1.3 ms).
+Every operating point after the first starts from nodesets on every node,
+placed at a solution already found nearby, so Newton needs about a dozen
+iterations. ``.nodeset`` lines take a parameter each, and the testbench moves
+them by ``alterparam`` and ``reset`` before each analysis. A ``dc temp``
+analysis of several points starts each point from the same nodesets, which
+reach points up to 58 C above them but only about 30 C below (at tt, 3.7 V,
+42 C below needed gmin stepping, at sf 35 C below). Two kinds of state change
+defeat nodesets: the trim pins and their buffers after a code change (they
+are left without nodesets), and a load step from no load to 100 uA at 1.9 V
+(the loaded points are reached from no load at 3.7 V instead). The run at tt
+fell from 13.5 to about 1 CPU-minute with the same figures; the trim bench
+document gives the runs.
 
 Run
 ---
 
-``signoff sim signoff/mirdo.toml trim --corner tt --samples 0``, schematic,
-and scratch decks of the same netlist and of the bias generator alone with
-signoff's ngspice start-up lines.
+``signoff sim signoff/mirdo.toml trim --corner tt --samples 0``, schematic.
+The sweeps with and without the compatibility mode are scratch decks of that
+run's deck, run by ``ngspice -b`` with and without signoff's start-up file.
