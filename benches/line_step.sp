@@ -5,8 +5,22 @@ mirdo line_step: input 3.7 v to 1.9 v and back at 0.33 v/us, in regulation
 * the step spans the whole input range whatever the corner's supply
 vsup sup 0 pwl(0 0 11.2u 3.7 100u 3.7 105.45u 1.9 200u 1.9 205.45u 3.7)
 rsup sup vin 1
-xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
+xdut vin out 0 f0 f1 f2 f3 f4 0 0 0 mirdo
 xload out 0 bench_load
+
+* F pins at the input times their bit, as straps to the input hold them
+* (benches/peak.tcl sets the bits, Vb stays at code 0)
+.param tf0=0 tf1=0 tf2=0 tf3=0 tf4=0
+ef0 drive_f0 0 vin 0 {tf0}
+rf0 drive_f0 f0 10k
+ef1 drive_f1 0 vin 0 {tf1}
+rf1 drive_f1 f1 10k
+ef2 drive_f2 0 vin 0 {tf2}
+rf2 drive_f2 f2 10k
+ef3 drive_f3 0 vin 0 {tf3}
+rf3 drive_f3 f3 10k
+ef4 drive_f4 0 vin 0 {tf4}
+rf4 drive_f4 f4 10k
 
 .control
 save out vin
