@@ -5,10 +5,12 @@ The trim bench chooses the trim code of one corner or mismatch sample the way a
 production test would, at 27 C, 3.3 V and no load, and then holds that code
 while temperature, input and load move. It is a Tcl command bench
 (``benches/trim.tcl``) that drives a single ngspice process in pipe mode for the
-whole run. Trim codes, input voltage and load change by ``alterparam`` and
-``reset``, and temperature by ``dc temp`` sweeps of one point each. One process
-per run keeps the kit's models from being read again for every operating
-point, as finding DR-11 of the design review of the mirdo plan requires.
+whole run (two, in fact: the first operating point is taken in a session of
+its own). Trim codes, input voltage and load change by ``alterparam`` and
+``reset``, and temperature by ``dc temp`` analyses. One process per run keeps
+the kit's models from being read again for every operating point, as finding
+DR-11 of the design review of the mirdo plan requires. The operating-point
+procedures are shared with the peak benches (see "Peak benches" below).
 
 The method follows the Trim section of the mirdo architecture and findings DR-9
 and DR-10 of the design review.
@@ -18,7 +20,9 @@ Testbench
 
 The deck is written into the run folder as ``trim.sp``. It includes the corner
 header and the cell netlists that signoff supplies, then the regulator core and
-the shared bench fixtures by absolute path.
+the shared bench fixtures by absolute path. After the first operating point the
+run goes on with ``trim_warm.sp``, the same deck with a ``.nodeset`` on every
+node (see "Operating points").
 
 .. list-table::
    :header-rows: 1
@@ -35,23 +39,55 @@ the shared bench fixtures by absolute path.
    * - ``vt*``, ``rt*``
      - one source per trim pin at ``{vin}`` times its bit (``tf0`` to ``tf4``,
        ``tvb0`` to ``tvb2``), each behind 10 kohm
+   * - ``.nodeset``, ``ns*``
+     - in ``trim_warm.sp`` only, one parameter a node
 
 The pin sources are separate from ``vvin``, so the input current that the Vb
 fit uses holds no pin drive current. The sense point feeds the pnp as well as
 the divider, so ``i(vsense)`` is not the divider current. The divider current
 is read instead from the head resistor of the one res_xhigh_po unit of
-``mirdo_trim`` that ends on the cell's bottom port, found in the cell netlist
-at the start of each run. Only ``VOUT``, the two taps, the pnp emitter,
-``i(vvin)``, that head resistor's current and the emitter current ``ie`` of
-the kit device inside ``xcore.xvbe.xq1`` are saved.
+``mirdo_trim`` that ends on the cell's bottom port (see "Divider probe"). Only
+``VOUT``, the two taps, the pnp emitter, ``i(vvin)``, that head resistor's
+current and the emitter current ``ie`` of the kit device inside
+``xcore.xvbe.xq1`` are saved.
 
 The deck sets ``reltol`` to 1e-5, because with the default the output of this
-circuit settles up to 0.2 mV away from the tighter solution. It sets neither
-``noopiter`` nor nodesets on the taps: with both, 2 of 26 one-point analyses
-at 3.7 V landed on false solutions, against none without them. The bench
-inherits signoff's ngspice start-up file through ``SPICE_USERINIT_DIR``, and
-its own ``.control`` block sets one thread and a print width that keeps every
-table on one page.
+circuit settles up to 0.2 mV away from the tighter solution. The bench
+inherits signoff's ngspice start-up file through ``SPICE_USERINIT_DIR``
+(including ``ngbehavior=hsa``), and its own ``.control`` block sets one thread
+and a print width that keeps every table on one page.
+
+Divider probe
+-------------
+
+``trim::divider_bottom`` finds the unit in the cell netlist at the start of
+each run. It reads the schematic (units of ``sky130_fd_pr__res_xhigh_po``) and
+the flat netlist that ``signoff extract`` writes (the schematic's port order,
+renamed and renumbered devices, nets such as ``x1_n``), in upper or lower case
+and across continuation lines. A unit of the kit's w = 1.41 um class
+(``sky130_fd_pr__res_xhigh_po_1p41``) is a wrapper whose body is its instance
+``x0``, so the probe gains one level. A unit with both ends on one net is a
+dummy and does not count. Exactly one unit may end on the bottom port,
+otherwise the run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit on the bottom port
+     - Vector
+     - Sign
+   * - ``XR44 BOT TAPL VSS sky130_fd_pr__res_xhigh_po ...``
+     - ``@r.xcore.xtrim.xr44.rend1[i]``
+     - -1
+   * - ``X9 x1_n BOT VSS sky130_fd_pr__res_xhigh_po_1p41 l=20``
+     - ``@r.xcore.xtrim.x9.x0.rend2[i]``
+     - +1
+
+The sign turns the vector into the current that flows down into the bottom
+port. Two tests run ngspice on a flat netlist of each unit class with the
+kit's models and check that the vector exists and equals the current that
+the bottom source sinks. The extracted cases are written by hand to imitate
+Magic's output, because no layout of ``mirdo_trim`` exists yet.
 
 Trim search
 -----------
@@ -92,11 +128,12 @@ points at 3.3 V and no load, -40 C and 85 C, give the divider and pnp
 currents. The pnp current is the emitter current of the kit device. It
 includes the divider current, which enters the same node.
 
-Each temperature is a one-point ``dc temp`` sweep of its own. Within a longer
-sweep ngspice first tries to continue from the previous temperature, which
-fails at nearly every point of this circuit, and then starts again from
-junction guesses, so a point of a sweep cost 2 s to 7 s against 1 s to 2 s for
-the same point alone.
+Each sweep starts from its own point at 25 C. These four points are taken
+first, in the order 3.7 V no load, 3.7 V 100 uA, 1.9 V 100 uA, 1.9 V no load,
+each from the one before (see "Operating points" for why). The other points of
+a sweep are taken in ``dc temp`` analyses of up to 6 points going down
+(20 C to -5 C, -10 C to -35 C, -40 C) and one of 12 points going up (30 C
+to 85 C).
 
 Figures
 -------
@@ -142,6 +179,35 @@ the run folder.
 Operating points
 ----------------
 
+The first point of a run (the Vb fit's first code) starts from ngspice's
+junction guesses and needs gmin stepping, about 1500 Newton iterations. Every
+later point starts from nodesets placed at a solution already found, and
+needs about a dozen. The nodesets are moved by ``alterparam`` on their
+parameters before each analysis, and ``reset`` applies them together with
+the state. signoff's start-up file sets ngspice's HSPICE compatibility mode,
+in which ngspice-45 does not continue a ``dc`` sweep from the previous point
+but runs the full operating point at every point, so every point of a
+multi-point ``dc temp`` analysis also starts from the analysis's nodesets.
+The reasons and the runs are in "Slow and failing temperature sweeps" among
+the failure notes.
+
+The starting solution is the stored one nearest the point, weighed in this
+order: the load, then temperature, then the Vb code, the F code and the
+input. Three rules come from runs that fell back to gmin stepping:
+
+* the pins, their buffers in ``mirdo_trim_in`` and the buffers' outputs get
+  no nodesets, because from another code those nodes hold the wrong logic
+  levels (at sf, Vb steps that flip two bits needed gmin stepping with them
+  and 12 iterations without);
+* a block of points ends 30 C below or 60 C above its nodesets (at tt,
+  3.7 V, points 58 C above converged in a dozen iterations, 42 C below needed
+  gmin stepping, and at sf 35 C below);
+* the first point at 100 uA is taken at 3.7 V from the no-load point at
+  3.7 V, because from no load at 1.9 V (and even to 1 uA) Newton failed from
+  the nodesets, while at 3.7 V it converged in 13 iterations; where a block
+  would start from a solution at another load, its first point is taken
+  alone first.
+
 Every point of the run is checked against what the circuit allows:
 
 * ``VOUT``, both taps and the pnp emitter lie between 0 V and VIN;
@@ -159,24 +225,27 @@ Every point of the run is checked against what the circuit allows:
 ngspice can report a converged point that fails these checks, because the
 behavioural res_xhigh_po bodies let Newton settle on solutions of the models
 that are not states of the circuit, and which point it reaches depends on the
-path. A point that fails, by a check or by an ngspice error, is therefore
-taken instead from a power-up transient at that temperature: every node starts
-at 0 V (``uic``), the input ramps to its value in 10 us, and the point
-is read at 600 us, provided VOUT moved less than 0.1 mV after 500 us and the
-point passes the checks. A point that fails both ways fails the run.
+path. A point that fails in a multi-point analysis, by a check or by an
+ngspice error, is therefore taken again alone from the nearest solution, and
+a point that fails alone is taken from a power-up transient at that
+temperature: every node starts at 0 V (``uic``), the input ramps to its value
+in 10 us, and the point is read at 600 us, provided VOUT moved less than
+0.1 mV after 500 us and the point passes the checks. A point that fails every
+way fails the run. A solution is stored as a start for later points only
+once its point has passed the checks.
 
-Each transient is put between two ``reset`` commands. A false point is the
-first guess of the next analysis, and after a ``uic`` transient ngspice keeps
-the ``uic`` flag for the dc analyses that follow, which then settle up to
-0.8 mV away from the true point. Continuing from a neighbouring temperature is
-no second path, because ngspice falls back to the same start from junction
-guesses.
+Each transient is put between two ``reset`` commands. A false point would be
+the first guess of the next analysis, and after a ``uic`` transient ngspice
+keeps the ``uic`` flag for the dc analyses that follow, which then settle up
+to 0.8 mV away from the true point.
 
 On a stand-in circuit whose operating points were made to fail above 52 C, or
 to give a divider ratio 2% off at 55 C, the points taken from transients gave
 the same figures as the operating points of the unmodified stand-in, to the
 last printed digit except for the pnp current at 85 C, which came out 0.04 nA
-lower. Where the fault acted in the transient too, the run failed.
+lower. Where the fault acted in the transient too, the run failed. (These
+runs were made with the bench as first written, whose points all started
+from junction guesses.)
 
 The bench exits with status 1, and prints no figure, when any of these occurs:
 
@@ -187,28 +256,34 @@ The bench exits with status 1, and prints no figure, when any of these occurs:
   missing vector, an aborted or interrupted analysis, a failed time step, or a source
   stepping that failed (after which ngspice falls back to a transient start
   that can settle anywhere);
-* a printed value is missing, repeated or not a number, or a point returns
-  another temperature than was asked for;
-* an operating point fails both ways;
+* a printed value is missing, repeated or not a number, a point returns
+  another temperature than was asked for, or a line that ``wrnodev`` wrote is
+  garbled;
+* an operating point fails every way;
 * the fit is degenerate or its bias part is not positive, VOUT is not monotonic
   in the F code, or F runs out at a Vb code that does not move VOUT.
 
 A singular matrix alone is not an error. The res_xhigh_po body gives one on the
-first iteration of every operating point, before gmin stepping solves it. Nor
-is the message "out of range for ^" from such a body: gmin stepping tries
-points where the body's expression overflows, reports it and goes on, and the
-point it finally returns is held to the checks above like any other (at fs,
--20 C, 3.7 V it agreed with the power-up transient's end to 0.1 mV).
+first iteration of an operating point from junction guesses, before gmin
+stepping solves it. Nor is the message "out of range for ^" from such a body:
+gmin stepping tries points where the body's expression overflows, reports it
+and goes on, and the point it finally returns is held to the checks above like
+any other (at fs, -20 C, 3.7 V it agreed with the power-up transient's end to
+0.1 mV).
 
 Procedures and tests
 --------------------
 
-The procedures are in ``benches/lib/trimsearch.tcl`` (namespace ``trim``) and
-``benches/lib/ngspipe.tcl`` (namespace ``ngspice``). ``tclsh tests/all.tcl``
-runs every test file in its own interpreter and fails if any test fails or a
-file ends without its summary. The printed outputs in ``tests/cases`` were
-captured from ngspice and, for the garbled cases, edited by hand. The cell
-netlists there were written for the tests.
+The procedures are in ``benches/lib/trimsearch.tcl`` (namespace ``trim``),
+``benches/lib/ngspipe.tcl`` (namespace ``ngspice``),
+``benches/lib/warmstart.tcl`` (namespace ``warm``) and
+``benches/lib/benchdeck.tcl`` (namespace ``deck``). The session around them,
+``benches/lib/regulator.tcl`` (namespace ``reg``), is tried by the bench runs
+themselves. ``tclsh tests/all.tcl`` runs every test file in its own
+interpreter and fails if any test fails or a file ends without its summary.
+The printed outputs in ``tests/cases`` were captured from ngspice and, for the
+garbled cases, edited by hand. The cell netlists there and the bench log
+``bench_log.txt`` were written for the tests.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +297,12 @@ netlists there were written for the tests.
    * - ``trim::divider_bottom``
      - ``divider-*``
      - the bottom unit written either way round and across a continuation line,
-       two units or none on the bottom, a missing cell, an empty netlist
+       two units or none on the bottom, a missing cell, an empty netlist, the
+       w = 1.41 um wrapper in a schematic, flat extracted cells with renamed
+       units, dummies on the bottom and elsewhere, the plain and the wrapped
+       unit, two extracted units on the bottom, a dummy alone on the bottom;
+       and in ngspice with the kit's models, the vector of each unit class
+       against the current of the bottom source
    * - ``trim::check_point``
      - ``point-*``
      - a false tap at 312.5 V, VOUT at VIN, a negative emitter, reverse input
@@ -275,6 +355,36 @@ netlists there were written for the tests.
      - F alone, Vb stepping up and down, the Vb range ending, no Vb direction,
        a bad start code, a garbled or failed measurement, the number of points
        measured
+   * - ``warm::read_nodes``
+     - ``nodes-*``
+     - the node voltages of a point in order, a value of ``-nan``, a line that
+       is no node voltage, a node twice, comments alone
+   * - ``warm::nodeset_lines``, ``warm::alter_commands``, ``warm::without``
+     - ``nodeset-*``, ``alter-*``, ``without-*``
+     - one parameter a node, values in the order of the names whatever the
+       order of the solution, a missing node, extra nodes left out, state
+       nodes dropped in order, a pattern that matches nothing
+   * - ``warm::nearest``
+     - ``nearest-*``
+     - the nearest temperature given first and last, ties to the later
+       solution, the load outweighing temperature in both orders, a tie in
+       the first number decided by the second, no solution, points of another
+       length
+   * - ``warm::blocks``
+     - ``blocks-*``
+     - the 5 C grid from 27 C, unsorted temperatures, an anchor on a point,
+       unequal sizes, a change of step, an anchor beyond the range, a
+       temperature twice, empty blocks on either side, a garbled temperature,
+       no temperatures
+   * - ``deck::parts``, ``deck::set_code``, ``deck::rooted``
+     - ``parts-*``, ``code-*``, ``rooted-*``
+     - title, body and control, no control, the F bits of 5, -1 and -16, the
+       code line missing or twice, a code beyond the field, includes from the
+       root
+   * - ``deck::figures``, ``deck::errors``
+     - ``figures-*``, ``errors-*``
+     - echoed figures with measures left out, a figure of ``nan``, a figure
+       twice, none, a clean log, an error line
    * - ``ngspice::parse_values``
      - ``values-*``
      - three values of a point in either order, a missing, garbled or repeated
