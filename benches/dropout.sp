@@ -11,7 +11,7 @@ xload out 0 bench_load
 
 .control
 save out vin xdut.xcore.xea.s xdut.xcore.pu xdut.xcore.xea.d2
-tran 1u 2.2m 0 500n uic
+tran 1u 2.2m 0 2u uic
 * a newton step can land on a false solution of the divider's behavioural
 * resistors (output above the input); run again with shorter steps if so
 let above = v(out) - v(vin)
