@@ -44,7 +44,9 @@ proc run_ngspice {deck text log} {
 }
 
 set root [pwd]
-set settle 400
+# the power-up only gives the operating point its start: 200 us ended within
+# 5 uV of 400 us at every node the loop bench checks (tt, -40 C, 1.9 V, 100 uA)
+set settle 200
 set nodes [lassign $argv bench]
 if {$bench eq "" || ![file readable $bench]} {
     fail "no bench deck given or readable: '$bench'"
