@@ -2,8 +2,10 @@ Testbenches
 ===========
 
 Each bench of ``signoff/mirdo.toml`` is a plain ngspice deck under
-``benches/``, except the trim search (``benches/trim.tcl``) and the two
-small-signal benches, which ``benches/settled.tcl`` runs. Every deck feeds the
+``benches/``, except the trim search (``benches/trim.tcl``), the loop bench,
+which ``benches/settled.tcl`` runs, and the three peak benches (startup,
+load_release, line_step), which ``benches/peak.tcl`` runs at the corner's
+trimmed F code. Every deck feeds the
 regulator from a source behind 1 ohm, loads it with ``bench_load`` (a kit NMOS
 sink mirrored from ``{iload}`` beside 30 pF of cap_mim_m3_1) and ties the trim
 pins low through 10 kohm unless the bench sets a code. The measurement
@@ -36,21 +38,22 @@ scripts in ``benches/lib/*.ctl`` are tested on signals with known answers in
        ``SENSE`` (two AC runs, Middlebrook's combination)
      - ``pm_deg``, ``ugf_khz``, ``gain_db``
    * - startup
-     - 0 to 3.3 V in 10 us, 200 us
+     - 0 to 3.3 V in 10 us, 200 us, at the trimmed F code
      - ``settle_us`` (last entry into 2% of the final value, from the ramp's
-       start), ``vout_peak``
+       start), ``vout_peak``, ``code_f``
    * - bias_startup
      - the bias generator alone, 0 to ``{vdd}`` in 10 us and 1 ms
      - ``settle_us`` from the end of the ramp
    * - psr
-     - power-up, then a 10 mV, 10 kHz tone on the input for ten periods
-     - ``psr_db`` by correlation with the tone
+     - power-up, then a 10 mV, 10 kHz tone on the input from 200 us
+     - ``psr_db`` by correlation with the tone over five periods from 300 us
    * - load_release
-     - 100 uA to 0 in 1 ns and back
-     - ``vout_peak``, ``vout_dip``
+     - 100 uA to 0 in 1 ns and back, at the trimmed F code
+     - ``vout_peak``, ``vout_dip``, ``code_f``
    * - line_step
-     - input 3.7 V to 1.9 V and back at 0.33 V/us, in regulation
-     - ``vout_peak``, ``vout_dip``
+     - input 3.7 V to 1.9 V and back at 0.33 V/us, in regulation, at the
+       trimmed F code
+     - ``vout_peak``, ``vout_dip``, ``code_f``
    * - codes
      - power-up at 1.9 V, then the trim pins count through the 32 F codes,
        40 us each
@@ -69,5 +72,6 @@ operating point must then agree with the power-up at every node named in the
 bench's command, within 2 mV, or the run fails.
 
 The power-up benches start from all nodes at 0 V (``uic``) with time steps of
-0.5 us at most, and hold VOUT below VIN + 0.1 V over the run they keep; a
-transient that fails that check is run again with 0.2 us steps.
+0.5 us at most (2 us in the dropout bench, whose input moves at 1 V/ms), and
+hold VOUT below VIN + 0.1 V over the run they keep; a transient that fails
+that check is run again with 0.2 us steps.
