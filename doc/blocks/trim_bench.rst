@@ -395,40 +395,145 @@ garbled cases, edited by hand. The cell netlists there and the bench log
        iteration that gmin stepping solves, a point that source stepping
        solves, a point reached only by a transient start
 
+Peak benches
+------------
+
+The peak rows (``startup_peak``, ``load_release_peak``, ``line_step_peak``,
+and ``startup``, which shares its bench) are taken at the F code that a trim
+at Vb code 0 gives the corner: the code nearest 1.6 V at 27 C, 3.3 V and no
+load. ``benches/peak.tcl`` finds it with the bisection of the trim search
+(``trim::scan_f``, both ends and then halving, 7 operating points) on the
+operating points described above, then writes the bench deck with its F pins
+at that code and runs it with ``ngspice -b`` at the row's temperature, input
+and load. In those decks each F pin is driven through 10 kohm by an E source
+at VIN times its bit, as a strap to the input would hold it, so no pin rises
+above the input during a ramp; the Vb pins stay tied low. The run prints the
+deck's echoed figures and ``code_f``, and fails on a non-zero exit or any
+ngspice error line, as signoff treats a plain deck.
+
 Run time
 --------
 
-A run measures 8 points for the Vb fit and about 7 for each Vb code that the F
-search visits, then four sweeps of 26 points and the two current points, 121
-points where F alone reaches 1.6 V. Each point costs a ``reset`` (about 0.2 s)
-and a one-point analysis, and a point taken from a power-up transient about
-6 s more. In the run below the analyses took a median of 2.0 s (0.2 s to
-7.3 s), three points were taken from transients, and the run took 5.4 minutes
-on one core. The run time is set by the circuit's convergence, described in
-"Slow and failing temperature sweeps" among the failure notes.
+A run measures 8 points for the Vb fit and 7 for each Vb code that the F
+search visits (15 where F alone reaches 1.6 V), the four 25 C points, 16
+further analyses for the sweeps and the two current points. The first point
+costs about 1500 Newton iterations and every other point about a dozen, so
+the run is set by the overhead of each analysis: ``alterparam`` and ``reset``
+of the nodeset parameters (about 0.35 s each), the analysis itself (0.1 s for
+one point, up to 2 s for a block) and reading the models twice (1 s each).
+
+The CPU times below are user plus system time of ``/usr/bin/time`` around the
+``signoff sim`` command, on the schematic, with other work on the machine.
+The earlier bench is the one of commit ``a93746b``, which took every point
+from junction guesses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Earlier bench
+     - This bench
+   * - ``signoff sim signoff/mirdo.toml trim --corner tt --samples 0 -j 1``
+     - 810 s
+     - 41 s
+   * - ``... --corner sf --samples 0 -j 1``
+     - 857 s
+     - 38 s
+   * - ``... --corner ss``, ``ff``, ``fs`` (``--samples 0 -j 1``)
+     - not run
+     - 43 s, 39 s, 42 s
+   * - sf sample 4, search started at Vb code -1 (F runs out twice)
+     - 662 s
+     - 53 s
+   * - ``... --corner sf --samples 20 -j 2``, 21 runs
+     -
+     - 1126 s (54 s a run)
+
+No operating point of these runs was taken again alone or from a power-up
+transient, against four power-ups in the earlier bench's sample 4 run.
+
+None of the 20 sf samples runs out of F with the design value B0 (each stays
+at its starting Vb code), so the Vb branch was timed on sample 4 with B0 set
+to 2.31 uA in a scratch copy of both benches, which starts the search at Vb
+code -1 instead of -3. Both benches were run by hand in the same way, with
+that sample's header and cells from the 20-sample run and signoff's start-up
+file, and both visited Vb codes -1, -2 and -3 and chose F 10 at Vb -3, as the
+normal run of that sample does.
 
 Results
 -------
 
-From ``signoff sim signoff/mirdo.toml trim --corner tt --samples 0``, on the
-schematic at tt, with the circuit as it stood when this bench was written:
+Figures of the runs above, on the schematic. Codes are identical, VOUT agrees
+to 5 uV and the drift to 0.03 ppm/C.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt, earlier
+     - tt
+     - sf, earlier
+     - sf
+     - sf sample 4 from Vb -1, earlier
+     - sf sample 4 from Vb -1
    * - ``code_f``, ``code_vb``
      - -1, 0
-   * - ``vout_untrimmed``
-     - 1.606664 V
-   * - ``vout_min``, ``vout_max``
-     - 1.578344 V, 1.602753 V
-   * - ``drift_ppm``
-     - 90.518 ppm/C (1.9 V, 100 uA)
-   * - ``vb_fit_bias_na``
-     - 2678.603 nA (fit constant ``a`` 5.5 nA)
-   * - ``idiv_m40_ua``, ``idiv_85_ua``
-     - 0.27168 uA, 0.35371 uA
-   * - ``ipnp_m40_ua``, ``ipnp_85_ua``
-     - 1.68558 uA, 1.43896 uA
+     - -1, 0
+     - -2, -3
+     - -2, -3
+     - 10, -3
+     - 10, -3
+   * - ``vout_untrimmed`` (V)
+     - 1.606664
+     - 1.606664
+     - 1.540214
+     - 1.540214
+     - 1.489005
+     - 1.489005
+   * - ``vout_min`` (V)
+     - 1.578344
+     - 1.578344
+     - 1.573169
+     - 1.573169
+     - 1.577249
+     - 1.577249
+   * - ``vout_max`` (V)
+     - 1.602753
+     - 1.602753
+     - 1.601851
+     - 1.601851
+     - 1.599939
+     - 1.599944
+   * - ``drift_ppm`` (ppm/C)
+     - 90.518
+     - 90.518
+     - 119.697
+     - 119.701
+     - 92.367
+     - 92.394
+   * - ``vb_fit_bias_na`` (nA)
+     - 2678.603
+     - 2678.605
+     - 2674.584
+     - 2674.586
+     - 2684.837
+     - 2684.793
+   * - ``idiv_m40_ua``, ``idiv_85_ua`` (uA)
+     - 0.27168, 0.35371
+     - 0.27168, 0.35371
+     - 0.23741, 0.30659
+     - 0.23741, 0.30659
+     - 0.22064, 0.29061
+     - 0.22064, 0.29061
+   * - ``ipnp_m40_ua``, ``ipnp_85_ua`` (uA)
+     - 1.68558, 1.43896
+     - 1.68558, 1.43896
+     - 1.67503, 1.39230
+     - 1.67503, 1.39230
+     - 1.69359, 1.40298
+     - 1.69359, 1.40298
+
+The worst drift was at 1.9 V, 100 uA at tt and sf, and at 3.7 V, no load for
+sample 4. The 5 C grid is kept: at about 40 s a run there was no need to test
+a coarser one. No run was made on an extracted netlist, because no layout of
+the regulator's cells exists yet.
