@@ -411,6 +411,38 @@ above the input during a ramp; the Vb pins stay tied low. The run prints the
 deck's echoed figures and ``code_f``, and fails on a non-zero exit or any
 ngspice error line, as signoff treats a plain deck.
 
+At sf the code is 14 (1.60163 V at 27 C), and the peaks rise by 36 mV to
+94 mV over those at code 0. The table compares ``signoff sim
+signoff/mirdo.toml BENCH --corner sf -j 1`` with the decks at code 0 (commit
+``a93746b``) and with ``peak.tcl``, on the schematic; CPU times are user plus
+system time over the runs of the corner, divided by their number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (runs)
+     - CPU a run, code 0
+     - CPU a run, code 14
+     - Highest ``vout_peak``, code 0
+     - Highest ``vout_peak``, code 14
+   * - startup (4)
+     - 9.7 s
+     - 17.6 s
+     - 1.8424 V (-40 C, no load)
+     - 1.9361 V (-40 C, no load)
+   * - load_release (2)
+     - 16.2 s
+     - 18.8 s
+     - 1.7694 V (85 C)
+     - 1.8370 V (85 C)
+   * - line_step (4)
+     - 10.9 s
+     - 17.2 s
+     - 1.8639 V (-40 C, no load)
+     - 1.8998 V (-40 C, 100 uA)
+
+The start-up time at sf rose from 65.8 us to 70.5 us (85 C, 100 uA).
+
 Run time
 --------
 
