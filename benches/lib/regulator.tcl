@@ -1,6 +1,4 @@
-# Operating points of mirdo_core at a trim state {vin iload f vb} and a
-# temperature, in one ngspice session, each checked against what the circuit
-# allows. Rows are {temp vout upper lower emitter input pnp divider}.
+# operating points of mirdo_core at a trim state {vin iload f vb}
 namespace eval reg {
     variable pnp_current {@q.xcore.xvbe.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]}
 
@@ -164,7 +162,8 @@ proc reg::vectors {} {
     return [list v(vout) v(xcore.tapu) v(xcore.tapl) v(xcore.emit) i(vvin) $pnp_current $divider_current]
 }
 
-# currents positive as they flow through the regulator
+# {temp vout upper lower emitter input pnp divider}, currents positive as they
+# flow through the regulator
 proc reg::make_row {t vout upper lower emitter input pnp divider} {
     variable divider_sign
     return [list $t $vout $upper $lower $emitter [expr {-$input}] $pnp [expr {$divider_sign * $divider}]]
