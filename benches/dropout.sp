@@ -10,18 +10,22 @@ xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
 xload out 0 bench_load
 
 .control
-save out vin xdut.xcore.xea.s xdut.xcore.pu xdut.xcore.xea.d2
+save out vin xdut.xcore.xea.s xdut.xcore.pu xdut.xcore.xea.d2 xdut.xcore.tapu
 tran 1u 2.2m 0 2u uic
 * a newton step can land on a false solution of the divider's behavioural
-* resistors (output above the input); run again with shorter steps if so
+* resistors (output or upper tap above the input); run again with shorter
+* steps if so
 let above = v(out) - v(vin)
-if vecmax(above) > 0.1
+let tap_above = v(xdut.xcore.tapu) - v(vin)
+if vecmax(above) > 0.1 or vecmax(tap_above) > 0.1
   echo "false solution with 0.5 us steps, run again with 0.2 us"
   tran 1u 2.2m 0 200n uic
 end
 let vout = v(out)
 let vsupply = v(vin)
 source benches/lib/sane.ctl
+let vtap = v(xdut.xcore.tapu)
+source benches/lib/taps.ctl
 let hold_at = 190e-6
 let fall_from = 200e-6
 source benches/lib/dropout.ctl

@@ -23,18 +23,22 @@ ef4 drive_f4 0 vin 0 {tf4}
 rf4 drive_f4 f4 10k
 
 .control
-save out vin
+save out vin xdut.xcore.tapu
 tran 20n 450u 0 500n uic
 * a newton step can land on a false solution of the divider's behavioural
-* resistors (output above the input); run again with shorter steps if so
+* resistors (output or upper tap above the input); run again with shorter
+* steps if so
 let above = v(out) - v(vin)
-if vecmax(above) > 0.1
+let tap_above = v(xdut.xcore.tapu) - v(vin)
+if vecmax(above) > 0.1 or vecmax(tap_above) > 0.1
   echo "false solution with 0.5 us steps, run again with 0.2 us"
   tran 20n 450u 0 200n uic
 end
 let vout = v(out)
 let vsupply = v(vin)
 source benches/lib/sane.ctl
+let vtap = v(xdut.xcore.tapu)
+source benches/lib/taps.ctl
 meas tran m_before find v(out) at=149u
 meas tran m_peak max v(out) from=150u to=300u
 meas tran m_dip min v(out) from=300u to=450u

@@ -10,12 +10,14 @@ xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
 xload out 0 bench_load
 
 .control
-save out vin
+save out vin xdut.xcore.tapu
 tran 200n 800u 0 500n uic
 * a newton step can land on a false solution of the divider's behavioural
-* resistors (output above the input); run again with shorter steps if so
+* resistors (output or upper tap above the input); run again with shorter
+* steps if so
 let above = v(out) - v(vin)
-if vecmax(above) > 0.1
+let tap_above = v(xdut.xcore.tapu) - v(vin)
+if vecmax(above) > 0.1 or vecmax(tap_above) > 0.1
   echo "false solution with 0.5 us steps, run again with 0.2 us"
   tran 200n 800u 0 200n uic
 end
@@ -24,6 +26,8 @@ let tone_out = v(out)
 let vout = v(out)
 let vsupply = v(vin)
 source benches/lib/sane.ctl
+let vtap = v(xdut.xcore.tapu)
+source benches/lib/taps.ctl
 let tone_f = 10e3
 let tone_from = 300e-6
 let tone_to = 800e-6

@@ -32,7 +32,7 @@ proc figure {name key} {
 proc refused {name key} {
     lassign [run_case $name] status errors figures output
     set printed [expr {[dict exists $figures $key] && [string is double -strict [dict get $figures $key]]}]
-    set quit [regexp -line {^(settle|mean|loopgain|codes|zeroslope|tone|sane): } $output]
+    set quit [regexp -line {^(settle|mean|loopgain|codes|zeroslope|tone|sane|taps): } $output]
     return [expr {!$printed && ($status || $errors || $quit)}]
 }
 
@@ -151,6 +151,16 @@ test sane-1 {an output below its input passes} -body {
 
 test sane-2 {an output above its input fails} -body {
     refused sane_false checked
+} -result 1
+
+# taps.ctl
+
+test taps-1 {a tap below its input passes} -body {
+    figure taps_ok checked
+} -result 1
+
+test taps-2 {a tap 1.1 V above its input fails where the output passes sane.ctl} -body {
+    refused taps_false checked
 } -result 1
 
 # zeroslope.ctl
