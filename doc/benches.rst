@@ -74,4 +74,47 @@ bench's command, within 2 mV, or the run fails.
 The power-up benches start from all nodes at 0 V (``uic``) with time steps of
 0.5 us at most (2 us in the dropout bench, whose input moves at 1 V/ms), and
 hold VOUT below VIN + 0.1 V over the run they keep; a transient that fails
-that check is run again with 0.2 us steps.
+that check is run again with 0.2 us steps. The dropout, psr, startup,
+load_release and line_step benches hold the upper tap below VIN + 0.1 V in
+the same way, because a false solution once put the tap 1.1 V above the
+input with VOUT just below it.
+
+Run time
+--------
+
+The dropout bench takes time steps of up to 2 us on its 1 V/ms ramp, the psr
+bench starts its tone at 200 us and reads five periods from 300 us, and the
+loop bench powers up for 200 us before its operating point. CPU time is user
+plus system time of ``/usr/bin/time`` around ``signoff sim
+signoff/mirdo.toml BENCH --corner tt -j 1`` over all of the bench's runs at
+tt, on the schematic, before and after these changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (runs)
+     - CPU before
+     - CPU after
+     - Figures before
+     - Figures after
+   * - dropout (3)
+     - 153 s
+     - 44 s
+     - ``dropout_mv`` 13.445, 20.903, 28.400; ``tail_vds_mv`` 325.38,
+       372.77, 401.72; ``pair_vds_mv`` 473.02, 555.36, 642.91
+     - 13.419, 20.862, 28.361; the same; the same
+   * - psr (4)
+     - 84 s
+     - 71 s
+     - ``psr_db`` 13.285, 13.875, 8.905, 9.311
+     - 13.288, 13.878, 8.901, 9.312
+   * - loop (12)
+     - 109 s
+     - 92 s
+     - ``pm_deg`` 77.871 to 100.69
+     - every figure the same
+
+Longer steps in the psr bench (1 us) moved ``psr_db`` by up to 0.06 dB, and
+1 us steps in the loop bench's power-up met false solutions at 3.7 V, so
+both keep 0.5 us.
+
