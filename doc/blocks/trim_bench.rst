@@ -4,12 +4,12 @@ Trim bench
 The trim bench chooses the trim code of one corner or mismatch sample the way a
 production test would, at 27 C, 3.3 V and no load, and then holds that code
 while temperature, input and load move. It is a Tcl command bench
-(``benches/trim.tcl``) that drives a single ngspice process in pipe mode for the
-whole run (two, in fact: the first operating point is taken in a session of
-its own). Trim codes, input voltage and load change by ``alterparam`` and
-``reset``, and temperature by ``dc temp`` analyses. One process per run keeps
-the kit's models from being read again for every operating point, as finding
-DR-11 of the design review of the mirdo plan requires. The operating-point
+(``benches/trim.tcl``) that drives ngspice in pipe mode, in one session for
+the first operating point and one for the rest of the run. Trim codes, input
+voltage and load change by ``alterparam`` and ``reset``, and temperature by
+``dc temp`` analyses. Keeping the session keeps the kit's models from being
+read again for every operating point, as finding DR-11 of the design review
+of the mirdo plan requires. The operating-point
 procedures are shared with the peak benches (see "Peak benches" below).
 
 The method follows the Trim section of the mirdo architecture and findings DR-9
