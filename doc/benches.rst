@@ -2,8 +2,10 @@ Testbenches
 ===========
 
 Each bench of ``signoff/mirdo.toml`` is a plain ngspice deck under
-``benches/``, except the trim search (``benches/trim.tcl``) and the two
-small-signal benches, which ``benches/settled.tcl`` runs. Every deck feeds the
+``benches/``, except the trim search (``benches/trim.tcl``), the loop bench,
+which ``benches/settled.tcl`` runs, and the three peak benches (startup,
+load_release, line_step), which ``benches/peak.tcl`` runs at the corner's
+trimmed F code. Every deck feeds the
 regulator from a source behind 1 ohm, loads it with ``bench_load`` (a kit NMOS
 sink mirrored from ``{iload}`` beside 30 pF of cap_mim_m3_1) and ties the trim
 pins low through 10 kohm unless the bench sets a code. The measurement
@@ -36,21 +38,22 @@ scripts in ``benches/lib/*.ctl`` are tested on signals with known answers in
        ``SENSE`` (two AC runs, Middlebrook's combination)
      - ``pm_deg``, ``ugf_khz``, ``gain_db``
    * - startup
-     - 0 to 3.3 V in 10 us, 200 us
+     - 0 to 3.3 V in 10 us, 200 us, at the trimmed F code
      - ``settle_us`` (last entry into 2% of the final value, from the ramp's
-       start), ``vout_peak``
+       start), ``vout_peak``, ``code_f``
    * - bias_startup
      - the bias generator alone, 0 to ``{vdd}`` in 10 us and 1 ms
      - ``settle_us`` from the end of the ramp
    * - psr
-     - power-up, then a 10 mV, 10 kHz tone on the input for ten periods
-     - ``psr_db`` by correlation with the tone
+     - power-up, then a 10 mV, 10 kHz tone on the input from 200 us
+     - ``psr_db`` by correlation with the tone over five periods from 300 us
    * - load_release
-     - 100 uA to 0 in 1 ns and back
-     - ``vout_peak``, ``vout_dip``
+     - 100 uA to 0 in 1 ns and back, at the trimmed F code
+     - ``vout_peak``, ``vout_dip``, ``code_f``
    * - line_step
-     - input 3.7 V to 1.9 V and back at 0.33 V/us, in regulation
-     - ``vout_peak``, ``vout_dip``
+     - input 3.7 V to 1.9 V and back at 0.33 V/us, in regulation, at the
+       trimmed F code
+     - ``vout_peak``, ``vout_dip``, ``code_f``
    * - codes
      - power-up at 1.9 V, then the trim pins count through the 32 F codes,
        40 us each
@@ -69,8 +72,12 @@ operating point must then agree with the power-up at every node named in the
 bench's command, within 2 mV, or the run fails.
 
 The power-up benches start from all nodes at 0 V (``uic``) with time steps of
-0.5 us at most, and hold VOUT below VIN + 0.1 V over the run they keep; a
-transient that fails that check is run again with 0.2 us steps.
+0.5 us at most (2 us in the dropout bench, whose input moves at 1 V/ms), and
+hold VOUT below VIN + 0.1 V over the run they keep; a transient that fails
+that check is run again with 0.2 us steps. The dropout, psr, startup,
+load_release and line_step benches hold the upper tap below VIN + 0.1 V in
+the same way (``tap_supply.ctl``), because a false solution once put the tap 1.1 V above the
+input with VOUT just below it.
 
 The configuration of the drawn divider, ``signoff/mirdo_trim.toml``, has one
 bench of its own, ``trim_steps``. It holds ``mirdo_trim`` alone between 1.6 V
@@ -88,3 +95,43 @@ of ``mirdo_driver`` into a node held at ``{vdd}`` - 0.8 V. A DC sweep of
 ``INP`` finds where the current into that node changes sign, and
 ``balance.ctl`` prints ``dvgs_mv``, ``INP`` - ``INN`` there. It is tested in
 ``tests/balance.test``.
+
+Run time
+--------
+
+The dropout bench takes time steps of up to 2 us on its 1 V/ms ramp, the psr
+bench starts its tone at 200 us and reads five periods from 300 us, and the
+loop bench powers up for 200 us before its operating point. CPU time is user
+plus system time of ``/usr/bin/time`` around ``signoff sim
+signoff/mirdo.toml BENCH --corner tt -j 1`` over all of the bench's runs at
+tt, on the schematic, before and after these changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (runs)
+     - CPU before
+     - CPU after
+     - Figures before
+     - Figures after
+   * - dropout (3)
+     - 153 s
+     - 44 s
+     - ``dropout_mv`` 13.445, 20.903, 28.400; ``tail_vds_mv`` 325.38,
+       372.77, 401.72; ``pair_vds_mv`` 473.02, 555.36, 642.91
+     - 13.419, 20.862, 28.361; the same; the same
+   * - psr (4)
+     - 84 s
+     - 71 s
+     - ``psr_db`` 13.285, 13.875, 8.905, 9.311
+     - 13.288, 13.878, 8.901, 9.312
+   * - loop (12)
+     - 109 s
+     - 92 s
+     - ``pm_deg`` 77.871 to 100.69
+     - every figure the same
+
+Longer steps in the psr bench (1 us) moved ``psr_db`` by up to 0.06 dB, and
+1 us steps in the loop bench's power-up met false solutions at 3.7 V, so
+both keep 0.5 us.
+
