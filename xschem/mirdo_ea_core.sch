@@ -613,6 +613,8 @@ C {lab_pin.sym} 1770 730 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 1730 700 0 0 {name=l131 lab=VB}
 C {lab_pin.sym} 1770 700 0 1 {name=l132 lab=VSS}
 T {loads: wide, weak inversion for headroom at 1.9 v} 2200 -560 0 0 0.15 0.15 {}
+T {mp2, mp3 and their cascodes: two w 10 units each, common centroid in the row} 2200 -530 0 0 0.15 0.15 {}
+T {separate instances, because copies made with m share one mismatch draw} 2200 -505 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -400 0 0 {name=MP1
 W=20
 L=4
@@ -627,13 +629,14 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 -370 0 1 {name=l133 lab=PU}
-C {lab_pin.sym} 2220 -430 0 1 {name=l134 lab=VIN}
-C {lab_pin.sym} 2180 -400 0 0 {name=l135 lab=PU}
-C {lab_pin.sym} 2220 -400 0 1 {name=l136 lab=VIN}
+C {lab_pin.sym} 2220 -370 0 1 {name=l169 lab=PU}
+C {lab_pin.sym} 2220 -430 0 1 {name=l170 lab=VIN}
+C {lab_pin.sym} 2180 -400 0 0 {name=l171 lab=PU}
+C {lab_pin.sym} 2220 -400 0 1 {name=l172 lab=VIN}
 T {m1 load, l 4 keeps body current low} 2260 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -400 0 0 {name=MP2
-W=20
+T {one w 20 device like mu1 to mu3, because w 10 is in another model bin} 2260 -340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -400 0 0 {name=MP2A
+W=10
 L=4
 nf=1
 mult=1
@@ -646,13 +649,13 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -370 0 1 {name=l137 lab=D2I}
-C {lab_pin.sym} 2620 -430 0 1 {name=l138 lab=VIN}
-C {lab_pin.sym} 2580 -400 0 0 {name=l139 lab=D2}
-C {lab_pin.sym} 2620 -400 0 1 {name=l140 lab=VIN}
+C {lab_pin.sym} 2620 -370 0 1 {name=l173 lab=D2IA}
+C {lab_pin.sym} 2620 -430 0 1 {name=l174 lab=VIN}
+C {lab_pin.sym} 2580 -400 0 0 {name=l175 lab=D2}
+C {lab_pin.sym} 2620 -400 0 1 {name=l176 lab=VIN}
 T {m2 load} 2660 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -100 0 0 {name=MP2C
-W=20
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 -400 0 0 {name=MP2B
+W=10
 L=4
 nf=1
 mult=1
@@ -665,13 +668,31 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -70 0 1 {name=l141 lab=D2}
-C {lab_pin.sym} 2620 -130 0 1 {name=l142 lab=D2I}
-C {lab_pin.sym} 2580 -100 0 0 {name=l143 lab=VC}
-C {lab_pin.sym} 2620 -100 0 1 {name=l144 lab=VIN}
+C {lab_pin.sym} 2920 -370 0 1 {name=l177 lab=D2IB}
+C {lab_pin.sym} 2920 -430 0 1 {name=l178 lab=VIN}
+C {lab_pin.sym} 2880 -400 0 0 {name=l179 lab=D2}
+C {lab_pin.sym} 2920 -400 0 1 {name=l180 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -100 0 0 {name=MP2CA
+W=10
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -70 0 1 {name=l181 lab=D2}
+C {lab_pin.sym} 2620 -130 0 1 {name=l182 lab=D2IA}
+C {lab_pin.sym} 2580 -100 0 0 {name=l183 lab=VC}
+C {lab_pin.sym} 2620 -100 0 1 {name=l184 lab=VIN}
 T {cascode, equal vsd to mp3} 2660 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -400 0 0 {name=MP3
-W=20
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 -100 0 0 {name=MP2CB
+W=10
 L=4
 nf=1
 mult=1
@@ -684,13 +705,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -370 0 1 {name=l145 lab=A3I}
-C {lab_pin.sym} 3020 -430 0 1 {name=l146 lab=VIN}
-C {lab_pin.sym} 2980 -400 0 0 {name=l147 lab=D2}
-C {lab_pin.sym} 3020 -400 0 1 {name=l148 lab=VIN}
-T {mirror of the m2 side} 3060 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -100 0 0 {name=MP3C
-W=20
+C {lab_pin.sym} 2920 -70 0 1 {name=l185 lab=D2}
+C {lab_pin.sym} 2920 -130 0 1 {name=l186 lab=D2IB}
+C {lab_pin.sym} 2880 -100 0 0 {name=l187 lab=VC}
+C {lab_pin.sym} 2920 -100 0 1 {name=l188 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -400 0 0 {name=MP3A
+W=10
 L=4
 nf=1
 mult=1
@@ -703,12 +723,67 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -70 0 1 {name=l149 lab=A}
-C {lab_pin.sym} 3020 -130 0 1 {name=l150 lab=A3I}
-C {lab_pin.sym} 2980 -100 0 0 {name=l151 lab=VC}
-C {lab_pin.sym} 3020 -100 0 1 {name=l152 lab=VIN}
-T {cascode, takes the input swing} 3060 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 -400 0 0 {name=MVC
+C {lab_pin.sym} 3320 -370 0 1 {name=l189 lab=A3IA}
+C {lab_pin.sym} 3320 -430 0 1 {name=l190 lab=VIN}
+C {lab_pin.sym} 3280 -400 0 0 {name=l191 lab=D2}
+C {lab_pin.sym} 3320 -400 0 1 {name=l192 lab=VIN}
+T {mirror of the m2 side} 3360 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -400 0 0 {name=MP3B
+W=10
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -370 0 1 {name=l193 lab=A3IB}
+C {lab_pin.sym} 3620 -430 0 1 {name=l194 lab=VIN}
+C {lab_pin.sym} 3580 -400 0 0 {name=l195 lab=D2}
+C {lab_pin.sym} 3620 -400 0 1 {name=l196 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -100 0 0 {name=MP3CA
+W=10
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -70 0 1 {name=l197 lab=A}
+C {lab_pin.sym} 3320 -130 0 1 {name=l198 lab=A3IA}
+C {lab_pin.sym} 3280 -100 0 0 {name=l199 lab=VC}
+C {lab_pin.sym} 3320 -100 0 1 {name=l200 lab=VIN}
+T {cascode, takes the input swing} 3360 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -100 0 0 {name=MP3CB
+W=10
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -70 0 1 {name=l201 lab=A}
+C {lab_pin.sym} 3620 -130 0 1 {name=l202 lab=A3IB}
+C {lab_pin.sym} 3580 -100 0 0 {name=l203 lab=VC}
+C {lab_pin.sym} 3620 -100 0 1 {name=l204 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 -400 0 0 {name=MVC
 W=1
 L=20
 nf=1
@@ -722,12 +797,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -370 0 1 {name=l153 lab=VC}
-C {lab_pin.sym} 3420 -430 0 1 {name=l154 lab=VIN}
-C {lab_pin.sym} 3380 -400 0 0 {name=l155 lab=VC}
-C {lab_pin.sym} 3420 -400 0 1 {name=l156 lab=VIN}
-T {narrow diode sets cascode gates} 3460 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 -100 0 0 {name=MVCS
+C {lab_pin.sym} 4020 -370 0 1 {name=l153 lab=VC}
+C {lab_pin.sym} 4020 -430 0 1 {name=l154 lab=VIN}
+C {lab_pin.sym} 3980 -400 0 0 {name=l155 lab=VC}
+C {lab_pin.sym} 4020 -400 0 1 {name=l156 lab=VIN}
+T {narrow diode sets cascode gates} 4060 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 -100 0 0 {name=MVCS
 W=1
 L=8
 nf=1
@@ -741,11 +816,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -130 0 1 {name=l157 lab=VC}
-C {lab_pin.sym} 3420 -70 0 1 {name=l158 lab=VSS}
-C {lab_pin.sym} 3380 -100 0 0 {name=l159 lab=VB}
-C {lab_pin.sym} 3420 -100 0 1 {name=l160 lab=VSS}
-T {vb unit} 3460 -60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4020 -130 0 1 {name=l157 lab=VC}
+C {lab_pin.sym} 4020 -70 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 3980 -100 0 0 {name=l159 lab=VB}
+C {lab_pin.sym} 4020 -100 0 1 {name=l160 lab=VSS}
+T {vb unit} 4060 -60 0 0 0.15 0.15 {}
 T {node a: self-cascoded diode, matches the driver} 2200 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 400 0 0 {name=MNAT
 W=20
