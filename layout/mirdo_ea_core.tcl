@@ -178,97 +178,107 @@ set vss_y [expr {$tail_y - 1.465}]
 rect m1 -13.0 [expr {$vss_y - 0.15}] [expr {[tail_x 8] + $tail_ring + 0.2}] [expr {$vss_y + 0.15}]
 for {set k 0} {$k <= 9} {incr k} {tie [expr {[tail_x $k] - $tail_ring}] $vss_y}
 
-# PMOS loads, each cascode left of its load
-set p_y 28.0
+# PMOS loads: MP2 and MP3 in A B B A, each cascode left of its load, then
+# MP1 and MVC in the loads' n-well, with their bottom rings in line
+set p_y 23.0
+set p_x0 -8.035
 set p_pitch 5.63
-proc p_x {k} {expr {$::p_pitch * $k}}
-foreach name {MP1 MP2C MP2 MP3C MP3} k {0 1 2 3 4} {
-    device $name pfet 20 4 [p_x $k] $p_y
+set p_half 6.01
+proc p_x {k} {expr {$::p_x0 + $::p_pitch * $k}}
+set p_names {MP2CA MP2A MP3CA MP3A MP3CB MP3B MP2CB MP2B}
+for {set k 0} {$k < 8} {incr k} {
+    device [lindex $p_names $k] pfet 10 4 [p_x $k] $p_y
 }
-
-# MVC on the loads' n-well
-set mvc_x [expr {[p_x 4] + 2.815 + 10.815}]
-set mvc_y [expr {$p_y - 11.01 + 1.51}]
+set mp1_top [expr {$p_y - $p_half + 22.02}]
+device MP1 pfet 20 4 [p_x 8] [expr {$mp1_top - 11.01}] glc 0
+set mvc_x [expr {[p_x 8] + 2.815 + 10.815}]
+set mvc_y [expr {$p_y - $p_half + 1.51}]
 device MVC pfet 1 20 $mvc_x $mvc_y glc 0
 
-# D2I and A3I
-foreach k {1 3} {
+# cascode sources to their loads' drains
+foreach k {0 2 4 6} net {D2IA A3IA A3IB D2IB} {
     set x [p_x $k]
     rect m1 [expr {$x + 2.03}] [expr {$p_y - 1.0}] [expr {$x + $p_pitch - 2.03}] [expr {$p_y + 1.0}]
+    label $net center m1
 }
 
 # MP1 and MVC are diodes
-rect m1 [expr {[p_x 0] - 2.26}] [expr {$p_y - 10.435}] [expr {[p_x 0] - 1.8}] [expr {$p_y - 9.8}]
+rect m1 [expr {[p_x 8] - 2.26}] [expr {$p_y - $p_half + 0.575}] [expr {[p_x 8] - 1.8}] [expr {$p_y - $p_half + 1.21}]
 rect m1 [expr {$mvc_x - 10.26}] [expr {$mvc_y + 0.1}] [expr {$mvc_x - 9.8}] [expr {$mvc_y + 0.935}]
 
-# VIN rail and n-well ties
-set vin_y [expr {$p_y + 11.01}]
-foreach k {0 2 4} {
+# VIN rails on the loads and over MP1, joined along MP1's left ring side,
+# and n-well ties
+set vin_y [expr {$p_y + $p_half}]
+set mp1_left [expr {[p_x 8] - 2.815}]
+foreach k {1 3 5 7 8} {
     set x [p_x $k]
-    rect m1 [expr {$x + 2.03}] [expr {$p_y + 9.5}] [expr {$x + 2.5}] [expr {$p_y + 10.0}]
-    rect m1 [expr {$x + 2.19}] [expr {$p_y + 9.5}] [expr {$x + 2.5}] $vin_y
+    if {$k == 8} {set top $mp1_top} else {set top $vin_y}
+    rect m1 [expr {$x + 2.03}] [expr {$top - 1.51}] [expr {$x + 2.5}] [expr {$top - 1.01}]
+    rect m1 [expr {$x + 2.19}] [expr {$top - 1.51}] [expr {$x + 2.5}] $top
 }
-rect m1 [expr {$mvc_x + 10.19}] [expr {$mvc_y - 0.5}] [expr {$mvc_x + 10.5}] $vin_y
-rect m1 [expr {[p_x 0] - 2.96}] [expr {$vin_y - 0.15}] [expr {$mvc_x + 10.5}] [expr {$vin_y + 0.15}]
-for {set k 0} {$k < 5} {incr k} {tie [p_x $k] $vin_y}
+rect m1 [expr {[p_x 0] - 2.96}] [expr {$vin_y - 0.15}] [expr {$mp1_left + 0.15}] [expr {$vin_y + 0.15}]
+rect m1 [expr {$mp1_left - 0.15}] [expr {$vin_y - 0.15}] [expr {$mp1_left + 0.15}] [expr {$mp1_top + 0.15}]
+rect m1 [expr {$mp1_left - 0.15}] [expr {$mp1_top - 0.15}] [expr {$mvc_x + 10.5}] [expr {$mp1_top + 0.15}]
+rect m1 [expr {$mvc_x + 10.19}] [expr {$mvc_y - 0.5}] [expr {$mvc_x + 10.5}] $mp1_top
+for {set k 0} {$k < 8} {incr k} {tie [p_x $k] $vin_y}
+tie [p_x 8] $mp1_top
 
 # D2 at the loads
-set d2_y [expr {$p_y - 10.32}]
-via1 [p_x 2] $d2_y
-via1 [p_x 4] $d2_y
-set x [expr {[p_x 1] - 2.145}]
-via1 $x [expr {$p_y - 9.7}]
-rect m2 [expr {$x - 0.2}] [expr {$d2_y - 0.2}] [expr {$x + 0.2}] [expr {$p_y - 9.7}]
-rect m2 [expr {$x - 0.2}] [expr {$d2_y - 0.2}] [expr {[p_x 4] + 0.2}] [expr {$d2_y + 0.2}]
+set d2_y [expr {$p_y - $p_half + 0.69}]
+foreach k {1 3 5 7} {via1 [p_x $k] $d2_y}
+foreach k {0 6} {
+    set x [expr {[p_x $k] - 2.145}]
+    via1 $x [expr {$d2_y + 0.62}]
+    rect m2 [expr {$x - 0.2}] [expr {$d2_y - 0.2}] [expr {$x + 0.2}] [expr {$d2_y + 0.62}]
+}
+rect m2 [expr {[p_x 0] - 2.345}] [expr {$d2_y - 0.2}] [expr {[p_x 7] + 0.2}] [expr {$d2_y + 0.2}]
 set x [expr {[col_x 1] - 10.34}]
 rect m2 [expr {$x - 0.2}] [row_y 3] [expr {$x + 0.2}] $d2_y
 
 # PU at MP1
-stack [expr {[p_x 0] - 2.145}] $p_y
-rect m3 [expr {$pu_x - 0.17}] [expr {[row_y 2] - 0.17}] [expr {$pu_x + 0.17}] [expr {$p_y + 0.17}]
-rect m3 [expr {$pu_x - 0.17}] [expr {$p_y - 0.17}] [expr {[p_x 0] - 2.145}] [expr {$p_y + 0.17}]
+set pu_y [expr {$p_y + 2.0}]
+stack [expr {[p_x 8] - 2.145}] $pu_y
+rect m3 [expr {$pu_x - 0.17}] [expr {[row_y 2] - 0.17}] [expr {$pu_x + 0.17}] [expr {$pu_y + 0.17}]
+rect m3 [expr {$pu_x - 0.17}] [expr {$pu_y - 0.17}] [expr {[p_x 8] - 2.145}] [expr {$pu_y + 0.17}]
 
-# VC
-set vc_top [expr {$p_y + 10.32}]
-set vc_x 30.0
+# VC, along the top of the row, over MP1 and down through the gate of MVC
+set vc_top [expr {$p_y + $p_half - 0.69}]
 set vc_low 16.3
 set vc_right 99.5
-via1 [p_x 1] $vc_top
-via1 [p_x 3] $vc_top
-rect m2 [p_x 1] [expr {$vc_top - 0.2}] [expr {$vc_x + 0.2}] [expr {$vc_top + 0.2}]
-rect m2 [expr {$vc_x - 0.2}] [expr {$vc_low - 0.2}] [expr {$vc_x + 0.2}] $vc_top
-via1 $vc_x [expr {$mvc_y + 0.82}]
-rect m2 [expr {$vc_x - 0.2}] [expr {$vc_low - 0.2}] [expr {$vc_right + 0.2}] [expr {$vc_low + 0.2}]
+foreach k {0 2 4 6} {via1 [p_x $k] $vc_top}
+via1 $mvc_x [expr {$mvc_y + 0.82}]
+rect m2 [p_x 0] [expr {$vc_top - 0.2}] [expr {$mvc_x + 0.2}] [expr {$vc_top + 0.2}]
+rect m2 [expr {$mvc_x - 0.2}] [expr {$vc_low - 0.2}] [expr {$mvc_x + 0.2}] [expr {$vc_top + 0.2}]
+rect m2 [expr {$mvc_x - 0.2}] [expr {$vc_low - 0.2}] [expr {$vc_right + 0.2}] [expr {$vc_low + 0.2}]
 rect m2 [expr {$vc_right - 0.2}] [expr {$tail_y - 0.2}] [expr {$vc_right + 0.2}] [expr {$vc_low + 0.2}]
 set x [expr {[tail_x 8] - 4.145}]
 via1 $x $tail_y
 rect m2 $x [expr {$tail_y - 0.2}] $vc_right [expr {$tail_y + 0.2}]
 
 # node-a diode
-set nat_x 51.5
-device MNAT nfet 20 2 $nat_x $p_y set_x_to_guard $nring
+set nat_x [expr {$mvc_x + 15.35}]
+set nat_y [expr {$p_y - $p_half + 11.01}]
+device MNAT nfet 20 2 $nat_x $nat_y set_x_to_guard $nring
 set na_x [expr {$nat_x + 1.29 + 10.29 + 2 * $nring}]
-set na_y [expr {$p_y - 10.965 + 1.965}]
+set na_y [expr {$nat_y - 10.965 + 1.965}]
 device MNA nfet 2 20 $na_x $na_y set_x_to_guard $nring glc 0
 
 # MNAT diode, NAI, MNA source
-rect m1 [expr {$nat_x - 1.26}] [expr {$p_y + 9.7}] [expr {$nat_x - 0.8}] [expr {$p_y + 10.39}]
+rect m1 [expr {$nat_x - 1.26}] [expr {$nat_y + 9.7}] [expr {$nat_x - 0.8}] [expr {$nat_y + 10.39}]
 rect m1 [expr {$nat_x + 1.03}] [expr {$na_y - 0.5}] [expr {$na_x - 10.03}] [expr {$na_y + 0.5}]
 rect m1 [expr {$na_x + 10.03}] [expr {$na_y - 0.3}] [expr {$na_x + 10.29 + $nring + 0.15}] [expr {$na_y + 0.3}]
 tie [expr {$na_x + 10.29 + $nring}] $na_y
 
-# A
-set a_x [expr {[p_x 3] - 2.145}]
-stack $a_x $p_y
-stack [expr {$nat_x - 1.145}] $p_y
-rect m3 $a_x [expr {$p_y - 0.17}] [expr {$nat_x - 1.145}] [expr {$p_y + 0.17}]
-set g_y [expr {$na_y + 1.275}]
-via1 [expr {$nat_x - 1.145}] $g_y
-via1 [expr {$na_x - 6.0}] $g_y
-rect m2 [expr {$nat_x - 1.145}] [expr {$g_y - 0.2}] [expr {$na_x - 6.0}] [expr {$g_y + 0.2}]
+# A, from both MP3C drains to MNAT and the gate of MNA
+set a_y [expr {$na_y + 1.275}]
+foreach k {2 4} {stack [expr {[p_x $k] - 2.145}] $a_y}
+stack [expr {$nat_x - 1.145}] $a_y
+rect m3 [expr {[p_x 2] - 2.145}] [expr {$a_y - 0.17}] [expr {$nat_x - 1.145}] [expr {$a_y + 0.17}]
+via1 [expr {$na_x - 6.0}] $a_y
+rect m2 [expr {$nat_x - 1.145}] [expr {$a_y - 0.2}] [expr {$na_x - 6.0}] [expr {$a_y + 0.2}]
 
 # node-a ring to the array's ring
-set x 70.0
+set x [expr {$na_x + 5.8}]
 tie $x [expr {$na_y - 1.965}]
 tie $x [expr {[row_y 4] + 1.465}]
 rect m1 [expr {$x - 0.2}] [expr {[row_y 4] + 1.465}] [expr {$x + 0.2}] [expr {$na_y - 1.965}]
@@ -280,7 +290,7 @@ pin VB m1 -13.0 [expr {$vb_y - 0.115}] -11.0 [expr {$vb_y + 0.115}] 3
 pin INP m3 [expr {$right_x - 1.0}] [expr {$inp_y - 0.17}] $right_x [expr {$inp_y + 0.17}] 4
 pin INN m3 [expr {$right_x - 1.0}] [expr {$inn_y - 0.17}] $right_x [expr {$inn_y + 0.17}] 5
 pin PU m3 [expr {$pu_x - 0.17}] 20.0 [expr {$pu_x + 0.17}] 21.0 6
-pin A m3 40.0 [expr {$p_y - 0.17}] 41.0 [expr {$p_y + 0.17}] 7
+pin A m3 [expr {$nat_x - 4.0}] [expr {$a_y - 0.17}] [expr {$nat_x - 3.0}] [expr {$a_y + 0.17}] 7
 
 gds write mirdo_ea_core.gds
 quit -noprompt
