@@ -20,6 +20,18 @@ on one VB unit (MVCS), biases the cascode gates ``VC``. The sizes and their
 reasons are in "Reference amplifier, driver and output (mirdo_core)", section
 Sizes.
 
+MP2, MP3, MP2C and MP3C are each drawn as two parallel units of W 10 um,
+L 4 um (MP2A and MP2B, MP3A and MP3B, MP2CA and MP2CB, MP3CA and MP3CB), so
+that the layout can interleave them. Each unit is a separate instance in the
+schematic, because copies made with ``m`` share one mismatch draw in ngspice.
+Each cascode unit feeds its own load unit, so the branches meet only at
+``D2`` and ``A``. MP1 stays one device of W 20 um, L 4 um. A W 10 um unit
+falls in another bin of the kit's model than the W 20 um pull-up units MU1 to
+MU3 of ``mirdo_driver`` that MP1 feeds. Two such units as MP1 raised VOUT by
+9.1 mV at tt in the function testbench (schematic), about 1% of error in the
+pull-up ratio, as the failure note "Pull-up ratio moved by MP1 in W 10 um
+units" records.
+
 Ports
 -----
 
@@ -61,7 +73,7 @@ Layout
 ------
 
 .. figure:: ../plots/mirdo_ea_core_layout.png
-   :width: 360px
+   :width: 640px
 
    The drawn cell, from ``build/layout/mirdo_ea_core.gds`` (``make layout`` and
    ``make layout-plots``).
@@ -93,9 +105,9 @@ The cell has three bands. From the bottom:
      - 5 x 5 units at 21.70 um by 2.93 um, the 3 x 3 core in the middle
        ringed by the sixteen dummies
    * - loads
-     - MP1, MP2C, MP2, MP3C, MP3, MVC, MNAT, MNA
-     - the five loads in one row at 5.63 um in one n-well, with MVC to
-       their right on the same n-well and the node-a diode further right in
+     - MP2CA to MP2B, MP1, MVC, MNAT, MNA
+     - the eight load and cascode units in one row at 5.63 um, MP1 and MVC
+       to their right on the same n-well, the node-a diode further right in
        its own p+ ring
 
 .. list-table:: Pair array, rows from the bottom, columns from the left
@@ -150,13 +162,20 @@ left sides. Two metal3 buses across rows 1 and 3 join those lines and the
 drains of M2B and M2G into ``D2``, and ``PU`` leaves M1's drain on metal3 to
 the left.
 
-The loads stand in the order MP1, MP2C, MP2, MP3C, MP3. Each cascode stands
-left of its load, so the source of the cascode and the drain of the load are
-strapped across their shared ring side. ``D2`` runs in metal2 along the bottom
-of the row to the gates of MP2 and MP3 and the drain of MP2C, ``VC`` over the row to the
-cascode gates and down to MVC, then round the right side of the array to
-MVCS at the end of the tail row. ``A`` runs on metal3 from the drain of MP3C
-to MNAT, and the drain of MNAT is joined to the gate of MNA on metal2.
+The load row holds, from the left, MP2CA, MP2A, MP3CA, MP3A, MP3CB, MP3B,
+MP2CB and MP2B, each unit W 10 um tall. Each cascode stands left of its load,
+so the source of the cascode and the drain of the load are strapped across
+their shared ring side. MP1, W 20 um tall, stands at the right end with its
+bottom ring in line with the row, and MVC beside it. Every load unit thus has
+a device on either side. ``D2`` runs in metal2 along the bottom of the row to
+the gates of the four load units and the drains of MP2CA and MP2CB, and
+``VC`` along the top to the four cascode gates, over MP1 and down through the
+gate of MVC, then round the right side of the array to MVCS at the end of the
+tail row. ``A`` runs on metal3 from the drains of MP3CA and MP3CB to MNAT,
+and the drain of MNAT is joined to the gate of MNA on metal2. ``PU`` runs on
+metal3 from the drain of MP1 along the row to the left edge. The ``VIN`` rail
+lies on the row's top ring side and steps up along the left ring side of MP1
+to a second rail over MP1 and MVC.
 
 .. list-table:: Pins, all in the top cell
    :header-rows: 1
@@ -185,9 +204,12 @@ to MNAT, and the drain of MNAT is joined to the gate of MNA on metal2.
 
 The cell is 114.5 um by 44.2 um, 5062 um\ :sup:`2` (``mirdo_ea_core.area_um2``).
 The pair array is wide and low because each unit's 20 um channel lies along
-the row, and the right part of the load band is empty above MVC and MNA. The
-cell is clean in the kit's KLayout deck (one thread) and in Magic's full
-rules, and LVS matches it, in ``signoff run signoff/mirdo_ea_core.toml``.
+the row. The load band is as tall as MNAT, and it is empty above the load
+row, MVC and MNA. The cell is clean in the kit's KLayout deck (one thread) and
+in Magic's full rules, and LVS matches it, in
+``signoff run signoff/mirdo_ea_core.toml``. After the parallel M2 units and
+tail units are merged and the dummies dropped, netgen compares 16 devices and
+15 nets on each side.
 
 Guard rings
 ~~~~~~~~~~~
@@ -198,9 +220,9 @@ under the 0.7 um that ``hvntm.2`` asks for. Every NMOS in the cell is
 therefore drawn with its ring 0.035 um further out (``set_x_to_guard 0.56``),
 which gives the unit pitches above. Where two different devices share a ring
 side, only one of them draws contacts on it (the pair array above the tail
-row, MP3 beside MVC, MNAT beside MNA), because their contacts do not line
-up. The failure note "Guard ring sides shared exactly in mirdo_ea_core" has
-the first drawing's errors.
+row, MP1 beside MP2B and beside MVC, MNAT beside MNA), because their
+contacts do not line up. The failure note "Guard ring sides shared exactly
+in mirdo_ea_core" has the first drawing's errors.
 
 Matching
 --------
@@ -235,12 +257,37 @@ units stand 21.7 um to either side of M1, so a bowl-shaped variation moves the
 M2 group against M1 by its value at 21.7 um. The array's core spans 63.4 um
 across and 6.9 um up.
 
-MP2 and MP3, which set the mirror ratio of the M2 side into node ``A``, are
-single devices two pitches (11.26 um) apart, as are their cascodes MP2C and
-MP3C. A linear gradient along the load row therefore enters that ratio, and
+MP2 and MP3 set the mirror ratio of the M2 side into node ``A``, and
 "Reference amplifier, driver and output (mirdo_core)", section Loop, gives
-about 8 mV of VOUT for 1% of current-ratio error. Splitting each load into
-interleaved fingers would cancel it, but changes the schematic. MP1 and the
+about 8 mV of VOUT for 1% of current-ratio error. Their units stand in the
+order A B B A (MP2A, MP3A, MP3B, MP2B, each with its cascode unit on its
+left), so MP2 and MP3 have their centroid at the centre of MP3CB, and a
+gradient that is linear along the row moves both alike. The cascodes follow
+the same pattern, with their common centroid one pitch further left, at the
+centre of MP3A. Every unit lies in the one row, so none is offset up or down.
+
+.. list-table:: Distance of each load and cascode unit from its group's common centroid (channel centres, as drawn)
+   :header-rows: 1
+
+   * - Units
+     - Offset across
+     - Distance
+   * - MP3A, MP3B
+     - one pitch to either side
+     - 5.63 um
+   * - MP2A, MP2B
+     - three pitches to either side
+     - 16.89 um
+   * - MP3CA, MP3CB
+     - one pitch to either side
+     - 5.63 um
+   * - MP2CA, MP2CB
+     - three pitches to either side
+     - 16.89 um
+
+A gradient that curves along the row is not cancelled: a bowl-shaped
+variation moves MP2 against MP3 by the difference of its values at 16.89 um
+and at 5.63 um from the centre. The row of units spans 45.0 um. MP1 and the
 driver's pull-up units, whose ratio sets the other side, are in different
 cells.
 
@@ -259,27 +306,27 @@ Extraction
      - 18.7 fF
      - 10 fF
    * - ``INP``
-     - 9.4 fF
+     - 8.9 fF
      - 18.9 fF
      - 5 fF
    * - ``INN``
-     - 62.9 fF
-     - 79.1 fF
+     - 62.5 fF
+     - 78.9 fF
      - 10 fF
    * - ``PU``
-     - 7.0 fF
-     - 15.5 fF
+     - 6.3 fF
+     - 21.8 fF
      - 20 fF
    * - ``A``
-     - 13.3 fF
-     - 23.1 fF
+     - 12.6 fF
+     - 26.9 fF
      - 20 fF
    * - ``D2``
-     - 7.8 fF
-     - 33.9 fF
+     - 9.5 fF
+     - 43.7 fF
      - 10 fF
 
-The wiring of the whole cell is 340.8 fF (``mirdo_ea_core.wiring_fF``). Most
+The wiring of the whole cell is 371.9 fF (``mirdo_ea_core.wiring_fF``). Most
 of ``INN`` is the gate wiring of its eight units (poly, local interconnect and
 the metal1 strips over field, about 7 fF a unit, as ``INP`` has for one).
 On ``TAPL``, with 571 kohm behind it at typical, 79 fF is a pole near 3.5 MHz,
@@ -288,8 +335,10 @@ on metal3 to the right edge and couple by 7.2 fF.
 
 In the extracted netlist (``build/extracted/mirdo_ea_core.spice``) the
 internal nets keep their schematic names in lower case (``s``, ``d2``,
-``d2i``, ``a3i``, ``vc``, ``nai``). The sixteen dummies appear as devices
-with all four terminals on ``VSS``, and LVS drops them on both sides.
+``d2ia``, ``d2ib``, ``a3ia``, ``a3ib``, ``vc``, ``nai``). The four nets between
+the cascode and load units are labelled on their metal1 straps for this. The
+sixteen dummies appear as devices with all four terminals on ``VSS``, and LVS
+drops them on both sides.
 
 dVGS at balance
 ---------------
@@ -305,7 +354,7 @@ into that node changes sign, and ``benches/lib/balance.ctl`` prints
 ``dvgs_mv``, ``INP`` - ``INN`` there, by linear interpolation. The script
 refuses a sweep with no crossing or more than one.
 
-.. list-table:: dVGS at balance in mV, extracted layout (schematic within 0.01 mV), each corner at its own supply
+.. list-table:: dVGS at balance in mV, extracted layout (the schematic gives 0.01 mV more), each corner at its own supply
    :header-rows: 1
 
    * - Corner
@@ -315,12 +364,12 @@ refuses a sweep with no crossing or more than one.
      - 85 C
    * - tt
      - 3.3 V
-     - 144.81
+     - 144.80
      - 168.97
      - 186.60
    * - ss
      - 1.9 V
-     - 148.79
+     - 148.80
      - 173.16
      - 190.79
    * - ff
@@ -330,7 +379,7 @@ refuses a sweep with no crossing or more than one.
      - 183.10
    * - sf
      - 1.9 V
-     - 145.52
+     - 145.53
      - 169.39
      - 186.79
    * - fs
@@ -348,14 +397,20 @@ without trim, with F0 = 97/18 and the pnp's VBE of 0.816 V at -40 C and
 figures are 141.56 mV (ff, -40 C) and 190.79 mV (ss, 85 C). The 27 C figure at
 tt, 168.97 mV, agrees with the 168.8 mV of the characterise bench.
 
-With the kit's mismatch (20 fixed-seed samples, tt, 27 C, extracted), dVGS at
-balance spread from 161.4 mV to 177.7 mV with a sigma of 4.42 mV. That figure
-holds the pair, the amplifier's own mirrors and the six driver units of the
-testbench, each drawn as a separate device. Times F0 it is 24 mV at VOUT,
-close to the untrimmed sigma of the whole regulator (27.1 mV, row
-``untrimmed_sigma``, from the schematic).
-The mismatch model knows nothing of the placement, so gradients are not in
-it.
+With the kit's mismatch (100 fixed-seed samples, tt, 27 C, extracted), dVGS
+at balance spread from 157.7 mV to 182.6 mV with a sigma of 5.13 mV. The
+first 20 of them give 157.7 mV to 178.5 mV and 5.32 mV. The figure holds the
+pair, the amplifier's own mirrors and the six driver units of the testbench,
+each drawn as a separate device. The same 100 seeds on the earlier drawing,
+with MP2, MP3 and their cascodes as single W 20 um devices, gave a sigma of
+4.88 mV (4.42 mV from the first 20). The kit scales every mismatch term by
+1/sqrt(W L), so two W 10 um units in parallel vary as one W 20 um device.
+The seeds fall on different devices once the device list changes, and the
+difference between the two sigmas is within the sampling error of about 7%
+for 100 samples. Times F0, 5.13 mV is 28 mV at VOUT, close to the untrimmed
+sigma of the whole regulator (27.1 mV, row ``untrimmed_sigma``, from the
+schematic with single load devices). The mismatch model knows nothing of the
+placement, so gradients are not in it.
 
 The regulator with the drawn amplifier
 --------------------------------------
@@ -373,20 +428,20 @@ own layout.
      - All schematic
    * - function, tt
      - VOUT at 0 A / 100 uA
-     - 1.60661 V / 1.60117 V
-     - 1.60666 V / 1.60122 V
+     - 1.60660 V / 1.60116 V
+     - 1.60666 V / 1.60121 V
    * - dropout, sf
      - dropout at -40 C / 27 C / 85 C
-     - 15.57 / 15.63 / 20.26 mV
-     - 15.56 / 15.63 / 20.24 mV
+     - 15.53 / 15.62 / 20.23 mV
+     - 15.52 / 15.62 / 20.20 mV
    * - dropout, sf
      - tail headroom, lowest (-40 C)
      - 339.7 mV
-     - 339.7 mV
+     - 339.8 mV
    * - dropout, sf
      - pair headroom, lowest (-40 C)
-     - 384.0 mV
-     - 384.0 mV
+     - 385.3 mV
+     - 385.2 mV
 
 With the divider alone extracted, ``function`` gave 1.60666 V and 1.60121 V.
 
@@ -406,12 +461,15 @@ The figures come from ngspice 45 in batch mode with signoff's start-up lines
    * - net capacitance
      - ``signoff extract signoff/mirdo_ea_core.toml``
    * - dVGS table
-     - ``signoff sim signoff/mirdo_ea_core.toml ea_balance --corner tt --at
-       temp=-40,27,85`` and the same at ss, ff, sf and fs, each also with
-       ``--schematic``
+     - the rows of ``signoff run signoff/mirdo_ea_core.toml`` (extracted),
+       and ``signoff sim signoff/mirdo_ea_core.toml ea_balance --corner tt
+       --at temp=-40,27,85 --schematic`` and the same at ss, ff, sf and fs
    * - mismatch spread
      - ``signoff sim signoff/mirdo_ea_core.toml ea_balance --corner tt
-       --samples 20``
+       --samples 100``, and ``--samples 20``
+   * - MP1 as two W 10 um units
+     - ``signoff sim signoff/mirdo.toml function --corner tt --schematic``
+       with MP1 split in the schematic
    * - the regulator
      - ``signoff sim signoff/mirdo.toml function --corner tt`` and
        ``dropout --corner sf``, each also with ``--schematic``
