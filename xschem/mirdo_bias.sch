@@ -951,7 +951,7 @@ C {lab_pin.sym} 3300 -230 0 1 {name=l233 lab=XN}
 C {lab_pin.sym} 3300 -170 0 1 {name=l234 lab=VSS}
 T {holds xn low during the ramp} 3230 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -460 0 0 {name=MS
-W=1
+W=0.5
 L=20
 nf=1
 mult=1
@@ -968,7 +968,7 @@ C {lab_pin.sym} 3320 -490 0 1 {name=l235 lab=VIN}
 C {lab_pin.sym} 3280 -460 0 0 {name=l236 lab=XN}
 C {lab_pin.sym} 3320 -430 0 1 {name=l237 lab=Y}
 C {lab_pin.sym} 3320 -460 0 1 {name=l238 lab=VIN}
-T {long device keeps the kick moderate} 3230 -420 0 0 0.2 0.2 {}
+T {long narrow device keeps the kick moderate} 3230 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -460 0 0 {name=MRA
 W=1
 L=10
@@ -1039,3 +1039,68 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 2620 110 0 1 {name=l253 lab=XN}
 C {lab_pin.sym} 2620 170 0 1 {name=l254 lab=VSS}
 T {estimated wire load} 2550 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4080 -460 0 0 {name=MR1
+W=0.5
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 4100 -490 0 1 {name=l255 lab=VIN}
+C {lab_pin.sym} 4060 -460 0 0 {name=l256 lab=PB}
+C {lab_pin.sym} 4100 -430 0 1 {name=l257 lab=S}
+C {lab_pin.sym} 4100 -460 0 1 {name=l258 lab=VIN}
+T {half pb unit, current sense} 4010 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 -200 0 0 {name=MD
+W=10
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -230 0 1 {name=l259 lab=S}
+C {lab_pin.sym} 3580 -200 0 0 {name=l260 lab=VB}
+C {lab_pin.sym} 3620 -170 0 1 {name=l261 lab=VSS}
+C {lab_pin.sym} 3620 -200 0 1 {name=l262 lab=VSS}
+T {short, holds s low once vb is up} 3530 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3840 -200 0 0 {name=MXD
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3860 -230 0 1 {name=l263 lab=XN}
+C {lab_pin.sym} 3820 -200 0 0 {name=l264 lab=S}
+C {lab_pin.sym} 3860 -170 0 1 {name=l265 lab=VSS}
+C {lab_pin.sym} 3860 -200 0 1 {name=l266 lab=VSS}
+T {fires the kick while s is high} 3770 -160 0 0 0.2 0.2 {}
+C {capa.sym} 2860 140 0 0 {name=Cw5
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2860 110 0 1 {name=l267 lab=S}
+C {lab_pin.sym} 2860 170 0 1 {name=l268 lab=VSS}
+T {estimated wire load} 2790 180 0 0 0.2 0.2 {}
