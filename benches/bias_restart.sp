@@ -1,0 +1,53 @@
+mirdo bias_restart: input step, input dip and r4 code changes in one run
+.include spice/mirdo.spice
+.include benches/lib/fixtures.spice
+.param iload=1e-5 trim_high=1.6
+
+* input: 0 to {vdd} in 100 ns at 1 us, then down to 1.0 v for 50 us with 10 us edges
+vsup sup 0 pwl(0 0 1u 0 1.1u {vdd} 200u {vdd} 210u 1.0 260u 1.0 270u {vdd})
+rsup sup vin 1
+xdut vin out 0 f0 f1 f2 f3 f4 b0 b1 b2 mirdo
+xload out 0 bench_load
+
+* f code nominal; trim_vb 000, 011 from 500 us, 100 from 700 us, 100 ns edges through 10 kohm
+xf0 f0 0 bench_tie level=0
+xf1 f1 0 bench_tie level=0
+xf2 f2 0 bench_tie level=0
+xf3 f3 0 bench_tie level=0
+xf4 f4 0 bench_tie level=0
+vb0 d0 0 pwl(0 0 500u 0 500.1u {trim_high} 700u {trim_high} 700.1u 0)
+vb1 d1 0 pwl(0 0 500u 0 500.1u {trim_high} 700u {trim_high} 700.1u 0)
+vb2 d2 0 pwl(0 0 700u 0 700.1u {trim_high})
+rb0 d0 b0 10k
+rb1 d1 b1 10k
+rb2 d2 b2 10k
+
+.control
+save out vin
+tran 100n 900u 0 500n uic
+* a newton step can land on a false solution of the divider's behavioural
+* resistors (output above the input); run again with shorter steps if so
+let above = v(out) - v(vin)
+if vecmax(above) > 0.1
+  echo "false solution with 0.5 us steps, run again with 0.2 us"
+  tran 100n 900u 0 200n uic
+end
+let vout = v(out)
+let vsupply = v(vin)
+source benches/lib/sane.ctl
+
+* event windows; the dip counts from the start of the input's return
+let event_at = vector(4)
+let event_end = vector(4)
+let event_at[0] = 1e-6
+let event_end[0] = 200e-6
+let event_at[1] = 260e-6
+let event_end[1] = 500e-6
+let event_at[2] = 500e-6
+let event_end[2] = 700e-6
+let event_at[3] = 700e-6
+let event_end[3] = 899e-6
+let settle_tail = 40e-6
+source benches/lib/settle_events.ctl
+.endc
+.end
