@@ -951,7 +951,7 @@ C {lab_pin.sym} 3300 -230 0 1 {name=l233 lab=XN}
 C {lab_pin.sym} 3300 -170 0 1 {name=l234 lab=VSS}
 T {holds xn low during the ramp} 3230 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -460 0 0 {name=MS
-W=0.5
+W=1
 L=20
 nf=1
 mult=1
@@ -968,7 +968,7 @@ C {lab_pin.sym} 3320 -490 0 1 {name=l235 lab=VIN}
 C {lab_pin.sym} 3280 -460 0 0 {name=l236 lab=XN}
 C {lab_pin.sym} 3320 -430 0 1 {name=l237 lab=Y}
 C {lab_pin.sym} 3320 -460 0 1 {name=l238 lab=VIN}
-T {long narrow device keeps the kick moderate} 3230 -420 0 0 0.2 0.2 {}
+T {long device keeps the kick moderate} 3230 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -460 0 0 {name=MRA
 W=1
 L=10
