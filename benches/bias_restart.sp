@@ -57,5 +57,20 @@ let event_at[3] = 700e-6
 let event_end[3] = 899e-6
 let settle_tail = 40e-6
 source benches/lib/settle_events.ctl
+
+* a bias generator left off also ends flat, at the wrong level, so every window
+* must end within 10% of the output after power-up (a trim step of R4 moves it 5%)
+meas tran m_first find vout at=199e-6
+let k = 1
+while k < 4
+  let t_end = event_end[k]
+  meas tran m_end find vout at=$&t_end
+  if abs(m_end / m_first - 1) > 0.1
+    let number = k + 1
+    echo "bias_restart: output out of regulation at the end of event $&number"
+    quit 1
+  end
+  let k = k + 1
+end
 .endc
 .end
