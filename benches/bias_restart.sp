@@ -58,9 +58,14 @@ let event_end[3] = 899e-6
 let settle_tail = 40e-6
 source benches/lib/settle_events.ctl
 
-* a bias generator left off also ends flat, at the wrong level, so every window
-* must end within 10% of the output after power-up (a trim step of R4 moves it 5%)
+* a bias generator left off also ends flat, at the wrong level, so power-up must
+* end within 0.15 V of 1.6 V and every later window within 10% of that (a trim
+* step of R4 moves it 5%)
 meas tran m_first find vout at=199e-6
+if abs(m_first - 1.6) > 0.15
+  echo "bias_restart: output out of regulation at the end of event 1"
+  quit 1
+end
 let k = 1
 while k < 4
   let t_end = event_end[k]
