@@ -59,6 +59,19 @@ scripts in ``benches/lib/*.ctl`` are tested on signals with known answers in
      - one pair unit against eight, the pnp and the tail's coefficient over
        temperature, without the rest of the regulator
      - ``f_zero_slope``, ``vout_zero_slope``, ``box_ppm_zero_slope``
+   * - bias_restart
+     - 10 uA, input 0 to ``{vdd}`` in 100 ns, a dip to 1.0 V for 50 us with
+       10 us edges, then ``TRIM_VB`` 000 to 011 and 011 to 100 through
+       10 kohm
+     - ``settle_us`` (worst over the events, last entry into 2% of each
+       window's final value, from the event; ``settle_events.ctl``),
+       ``vout_peak``; each window must end within 10% of the output after
+       power-up
+   * - trim_pin
+     - one trim input on its own ``mirdo_bias``, pin swept 0 to ``{vdd}``
+       and back in 4 ms each way through 10 kohm
+     - ``ipeak_na``, ``pin_threshold_v``, ``pin_threshold_fall_v``,
+       ``undriven_pin_v``, ``ipulldown_na``
 
 The small-signal benches need an operating point that is the regulator's
 state. Newton and gmin stepping alone wander far out on the divider's

@@ -10,9 +10,10 @@ gate-source voltage ``VB`` across the resistor R4, so the reference current
 is ``VB``/R4. ``VB`` falls with temperature and R4 (res_high_po) rises, so
 the bias current falls by 2.3e-3 /K, and the amplifier's tail, a VB mirror,
 inherits that coefficient.
-The cell draws 246 nA at tt, 3.3 V, 27 C, and it runs from a 1.9 V input at
-every corner because no branch stacks an NMOS gate-source voltage on a PMOS
-source-gate voltage (design review of the mirdo plan, finding DR-7).
+The cell draws 261 nA at tt, 3.3 V, 27 C, 15 nA of it in the start-up's
+current sense, and it runs from a 1.9 V input at every corner because no
+branch stacks an NMOS gate-source voltage on a PMOS source-gate voltage
+(design review of the mirdo plan, finding DR-7).
 
 Ports
 -----
@@ -167,21 +168,41 @@ these within 1.4 points.
 Start-up
 --------
 
-With no current, ``PB`` sits at ``VIN``, ``VB`` at 0 V and ``Y`` near 0 V. CS
-holds node ``XN`` near ``VSS`` while ``VIN`` ramps, so MS, a long PMOS from
-``VIN`` to ``Y``, pushes ``Y`` up. This charges CM towards its operating
-voltage, M30 turns on and the mirrors start. MRA and MRB, two PB units, then
-charge ``XN`` to ``VIN`` and turn MS off. Afterwards MR carries no current and
-MS leaks 1.3 fA (ff, 85 C, 3.7 V). A kick into ``PB`` instead, or a strong
-kick with a fast release and no RZ, let the cell fall back to zero (see the
-failure note on the bias start-up falling back to zero).
+With no current, ``PB`` sits at ``VIN``, ``VB`` at 0 V and ``Y`` near 0 V. The
+start-up device MS, a long PMOS from ``VIN`` to ``Y``, pushes ``Y`` up whenever
+its gate ``XN`` is low. This charges CM towards its operating voltage, M30
+turns on and the mirrors start. MRA and MRB, two PB units, pull ``XN`` to
+``VIN`` once the cell carries current, and MS then leaks 1.3 fA (ff, 85 C,
+3.7 V). A kick into ``PB`` instead, or a strong kick with a fast release and
+no RZ, let the cell fall back to zero (see the failure note on the bias
+start-up falling back to zero).
 
-The kick is edge-triggered. If the cell were brought to zero while ``VIN``
-stays up, ``XN`` would stay at ``VIN`` and nothing would restart it. A fast
-rise of the input arms it again. A step from 1.9 V to 3.7 V in 1 us lifts the
-VB unit to nearly twice its value, and it is back within 0.2% after 14 us to
-31 us (tt, 27 C; ss, 85 C; ff, -40 C). The same step in 10 us lifts it by 9%
-to 16%, back within 0.2% after 17 us to 35 us.
+Two things pull ``XN`` low:
+
+- On power-up from zero, CS holds ``XN`` near ``VSS`` while ``VIN`` rises.
+- At any other time, the current sense at node ``S`` does. MR1, a half PB
+  unit, pulls ``S`` up against MD, a short NMOS on ``VB`` (W = 10 um,
+  L = 1 um). While the cell runs, MD can sink microamperes and ``S`` stays a
+  few millivolts above ``VSS``. When the cell's current falls below about half its
+  nominal value, ``VB`` has dropped far enough that MR1 wins, ``S`` rises and
+  MXD pulls ``XN`` to ground until the cell is back. A sense that fires near
+  the nominal current re-kicked the cell after every undershoot (see the
+  failure note on the bias restart that fired near the cell's own current).
+
+The running cell therefore restarts after a collapse whatever the input did
+before. The sense costs MR1's current, 15.4 nA at tt, 3.3 V, 27 C, the
+start-up's only static current. It needs some current in the PB units to
+fire: after an input dip to 0 V or 0.5 V at 1.9 V and -40 C to -20 C the cell
+can sit at picoamperes, and at sf, -40 C it restarts only 0.42 ms to 0.78 ms
+after the input's return (see the failure note on the slow restart after a
+deep input dip). Dips that end at 1.0 V or above restart within 50 us at every
+corner and temperature.
+
+A step from 1.9 V to 3.7 V in 1 us lifts the VB unit to nearly twice its
+value, and it is back within 0.2% after 14 us to 31 us (tt, 27 C; ss, 85 C;
+ff, -40 C). The same step in 10 us lifts it by 9% to 16%, back within 0.2%
+after 17 us to 35 us. These line steps were run on the cell before the
+current sense was added, which draws no current while ``S`` is low.
 
 Devices
 -------
@@ -235,7 +256,8 @@ Devices
    * - CS
      - cap_mim_m3_1
      - 7 / 7 um, 0.10 pF
-     - holds ``XN`` against the coupling of MS and MR during the ramp
+     - holds ``XN`` against the coupling of MS and MR during the ramp; larger
+       values let ``XN`` lag a running cell's line steps
    * - MS
      - pfet_g5v0d10v5
      - 1 / 20 um
@@ -245,9 +267,23 @@ Devices
      - pfet_g5v0d10v5
      - 1 / 10 um
      - release time of the kick
+   * - MR1
+     - pfet_g5v0d10v5
+     - 0.5 / 10 um
+     - half a PB unit, the sense's static current; a quarter unit restarted
+       the cell more slowly after input steps to 3.7 V
+   * - MD
+     - nfet_g5v0d10v5
+     - 10 / 1 um
+     - sinks far more than MR1 at the nominal ``VB``, so ``S`` rises only
+       below about half the nominal current
+   * - MXD
+     - nfet_g5v0d10v5
+     - 1 / 2 um
+     - pulls ``XN`` down against MRA and MRB while ``S`` is high
 
-Cw1 to Cw4 are estimated wire loads of 5 fF on ``VB``, 5 fF on ``PB``, 3 fF on
-``Y`` and 2 fF on ``XN``. Matched units are separate instances.
+Cw1 to Cw5 are estimated wire loads of 5 fF on ``VB``, 5 fF on ``PB``, 3 fF on
+``Y``, 2 fF on ``XN`` and 2 fF on ``S``. Matched units are separate instances.
 
 Results
 -------
@@ -277,27 +313,27 @@ cell that does not start (VB unit under 5 nA at the end) prints no
      - 0.818 V
      - 25.05 nA
      - 21.24 nA
-     - 246 nA
+     - 261 nA
    * - ss, 1.9 V, -40 C
      - 0.938 V
      - 26.66 nA
      - 22.98 nA
-     - 266 nA
+     - 282 nA
    * - sf, 1.9 V, -40 C
      - 0.847 V
      - 23.40 nA
      - 19.99 nA
-     - 233 nA
+     - 248 nA
    * - fs, 1.9 V, -40 C
      - 0.967 V
      - 26.59 nA
      - 22.95 nA
-     - 265 nA
+     - 280 nA
    * - ff, 3.7 V, 85 C
      - 0.706 V
      - 23.79 nA
      - 20.01 nA
-     - 232 nA
+     - 246 nA
 
 .. list-table:: Bias at 1.9 V, 85 C, from the schematic
    :header-rows: 1
@@ -311,27 +347,27 @@ cell that does not start (VB unit under 5 nA at the end) prints no
      - 0.729 V
      - 21.53 nA
      - 18.23 nA
-     - 213 nA
+     - 226 nA
    * - ss
      - 0.754 V
      - 20.18 nA
      - 17.14 nA
-     - 200 nA
+     - 212 nA
    * - ff
      - 0.706 V
      - 23.68 nA
      - 20.00 nA
-     - 235 nA
+     - 248 nA
    * - sf
      - 0.655 V
      - 17.06 nA
      - 14.36 nA
-     - 169 nA
+     - 179 nA
    * - fs
      - 0.782 V
      - 20.26 nA
      - 17.22 nA
-     - 201 nA
+     - 212 nA
 
 Over all points of the start-up row the VB unit runs from 17.06 nA (sf,
 85 C, 1.9 V) to 31.87 nA (ff, -40 C, 3.7 V). From 1.9 V to 3.7 V it changes by
@@ -350,36 +386,87 @@ is -2.3e-3 /K of the 27 C value over -40 C to 85 C. ``VB`` falls by
      - 85 C, 10 us ramp
      - 1 ms ramp, both temperatures
    * - tt, 3.3 V
-     - 22.0 us
-     - 27.1 us
+     - 21.6 us
+     - 26.8 us
      - 0
    * - ss, 1.9 V
-     - 28.9 us
-     - 40.9 us
+     - 30.5 us
+     - 40.1 us
      - 0
    * - ff, 3.7 V
-     - 15.1 us
-     - 20.6 us
+     - 14.7 us
+     - 20.4 us
      - 0
    * - sf, 1.9 V
-     - 33.1 us
-     - 39.5 us
+     - 33.6 us
+     - 38.6 us
      - 0
    * - fs, 1.9 V
-     - 21.6 us
-     - 41.5 us
+     - 18.7 us
+     - 40.9 us
      - 0
 
 The specification's limit is 100 us. On the 1 ms ramps the VB unit is within
 2% of its final value from about half the ramp on. The cell also starts at
 every corner and both temperatures with ramps of 1 us, 100 us and 10 ms
-(settle_us at most 44 us), with ``VIN`` at 1.9 V and at 3.7 V (at most 54 us),
-and with trim codes 100 and 011 (at most 42 us).
+(settle_us at most 46.9 us), with ``VIN`` at 1.9 V and at 3.7 V (at most
+54.7 us, sf, 85 C, 3.7 V), and with trim codes 100 and 011 (at most 43.7 us).
+
+In the regulator, the bench ``bias_restart`` (10 uA) steps the input from
+0 V to the corner's supply in 100 ns, dips it to 1.0 V for 50 us, and changes
+``TRIM_VB`` from 000 to 011 and then to 100 through 10 kohm. The worst
+settling of VOUT over -40 C, -20 C and 85 C is listed below, measured from
+each event (from the start of the input's return for the dip).
+
+.. list-table:: bias_restart at each corner, worst of -40 C, -20 C and 85 C, from the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Dip
+     - Code 011
+     - Code 100
+     - Highest VOUT
+   * - tt, 3.3 V
+     - 45.1 us
+     - 33.5 us
+     - 19.7 us
+     - 22.6 us
+     - 3.37 V (step)
+   * - ss, 1.9 V
+     - 92.2 us
+     - 48.1 us
+     - 23.7 us
+     - 28.4 us
+     - 1.87 V (dip)
+   * - ff, 3.7 V
+     - 37.2 us
+     - 24.1 us
+     - 16.2 us
+     - 18.5 us
+     - 3.74 V (step)
+   * - sf, 1.9 V
+     - 52.6 us
+     - 46.8 us
+     - 24.2 us
+     - 28.2 us
+     - 1.83 V (dip)
+   * - fs, 1.9 V
+     - 83.7 us
+     - 47.8 us
+     - 22.4 us
+     - 27.1 us
+     - 1.89 V (dip)
+
+The step's settling at ss and fs, 85 C is the regulator's own start-up: the
+bias generator before the current sense gave 93.5 us and 83.8 us there. The
+output peaks above 1.95 V at tt and ff are described in the failure note on
+the output peak on a fast power-up and on the return from a dip.
 
 Loop stability
 --------------
 
-.. list-table:: Return ratio at the gates of M30, code 000, from the schematic
+.. list-table:: Return ratio at the gates of M30, code 000, from the schematic, before and after the current sense
    :header-rows: 1
 
    * - Corner
@@ -387,36 +474,60 @@ Loop stability
      - Phase margin
      - Gain margin
    * - tt, 3.3 V, 27 C
-     - 21.0 kHz
-     - 79 deg
-     - 14.6 dB
-   * - tt, 3.3 V, -40 C / 85 C
-     - 29.1 / 16.2 kHz
-     - 87 / 73 deg
-     - 13.7 / 13.3 dB
-   * - ss, 1.9 V, -40 C / 85 C
-     - 23.6 / 13.2 kHz
-     - 89 / 76 deg
-     - 13.4 / 14.0 dB
-   * - sf, 1.9 V, -40 C / 85 C
-     - 23.0 / 12.6 kHz
-     - 88 / 72 deg
-     - 13.2 / 12.4 dB
-   * - fs, 1.9 V, -40 C / 85 C
-     - 25.1 / 14.0 kHz
-     - 91 / 76 deg
-     - 12.8 / 13.9 dB
-   * - ff, 3.7 V, -40 C / 85 C
-     - 36.2 / 20.1 kHz
-     - 84 / 71 deg
-     - 13.9 / 12.6 dB
+     - 21.1 kHz
+     - 77.7 / 77.3 deg
+     - 13.6 / 13.3 dB
+   * - tt, 3.3 V, -40 C
+     - 29.3 kHz
+     - 85.9 / 85.5 deg
+     - 12.9 / 12.7 dB
+   * - tt, 3.3 V, 85 C
+     - 16.3 kHz
+     - 72.0 / 71.6 deg
+     - 12.3 / 12.2 dB
+   * - ss, 1.9 V, -40 C
+     - 23.7 kHz
+     - 88.4 / 88.1 deg
+     - 12.7 / 12.5 dB
+   * - ss, 1.9 V, 85 C
+     - 13.3 kHz
+     - 74.6 / 74.3 deg
+     - 13.0 / 12.8 dB
+   * - sf, 1.9 V, -40 C
+     - 23.2 kHz
+     - 86.4 / 86.0 deg
+     - 12.4 / 12.1 dB
+   * - sf, 1.9 V, 85 C
+     - 12.6 kHz
+     - 70.9 / 70.6 deg
+     - 11.5 / 11.4 dB
+   * - fs, 1.9 V, -40 C
+     - 25.3 kHz
+     - 90.0 / 89.6 deg
+     - 12.0 / 11.8 dB
+   * - fs, 1.9 V, 85 C
+     - 14.1 kHz
+     - 74.9 / 74.6 deg
+     - 12.8 / 12.6 dB
+   * - ff, 3.7 V, -40 C
+     - 36.3 kHz
+     - 82.9 / 82.5 deg
+     - 13.0 / 12.8 dB
+   * - ff, 3.7 V, 85 C
+     - 20.2 kHz
+     - 69.6 / 69.2 deg
+     - 11.7 / 11.5 dB
 
-At trim codes 100 and 011 the worst point is sf, 85 C, 1.9 V, code 011, with
-68 degrees and 10.5 dB. A 100 mV input step in 10 ns after settling moves the
-VB unit by 1.2 nA to 2.6 nA for 2 us to 6 us, with no ringing (tt, 27 C; sf
-and ss, 85 C; ff and fs, -40 C). The start-up transients above are the large
-steps. Eight mismatch samples at tt, 27 C, 10 us ramp, gave VB units of
-23.95 nA to 26.53 nA and settle_us of 25.6 us to 29.1 us.
+The current sense loads ``PB`` with MR1 and ``VB`` with MD, which costs at
+most 0.4 degrees and 0.25 dB and leaves every crossover within 0.1 kHz. At
+trim code 011, the lowest bias current, the worst points are ff, 85 C,
+3.7 V (64.9 / 64.4 degrees) and sf, 85 C, 1.9 V (9.75 / 9.62 dB). A 100 mV
+input step in 10 ns after settling moved the VB unit by 1.2 nA to 2.6 nA for
+2 us to 6 us, with no ringing (tt, 27 C; sf and ss, 85 C; ff and fs, -40 C),
+on the cell before the current sense, which stays off while the cell runs.
+The start-up transients above are the large steps. Eight mismatch samples at
+tt, 27 C, 10 us ramp, gave VB units of 23.10 nA to 26.98 nA and settle_us of
+25.3 us to 28.8 us.
 
 Runs
 ----
@@ -431,14 +542,20 @@ schematic netlist from ``make build/xschem/mirdo_bias.spice``::
     signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs --at temp=-40,85 --at tramp=1e-6,1e-4,1e-2 -j 2
     signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs --at temp=-40,85 --at tramp=1e-5 --at vdd=1.9,3.7 -j 2
     signoff sim signoff/mirdo.toml bias_startup --corner ss,sf,fs --at temp=-40 --at vdd=1.5,1.6,1.7,1.8 --at tramp=1e-5 -j 2
+    signoff sim signoff/mirdo.toml bias_restart -j 2
 
-The trim-code table, the return ratios, the input steps and the leakage of MS
-come from scratch testbenches on the same netlist, not kept in the project,
-run with ngspice 45 in batch mode with signoff's start-up lines and the kit's
-corner models. They load the cell as ``bias_startup`` does. The trim codes
-are operating points with ideal gate levels, checked against the transient at
-code 000 (25.047 nA against 25.045 nA). The return ratio breaks the loop at
-the gates of M30 with a 1 GH inductor from ``Y`` and a 1 F capacitor from the
-test source. The trim-code start-ups and the mismatch samples are the
-``bias_startup`` decks that signoff wrote, with the trim gate ties changed or
-with ``MC_MM_SWITCH=1`` and seeds 1 to 8.
+The trim-code table, the return ratios, the input steps, the input dips and
+the leakage of MS come from scratch testbenches on the same netlist, not kept
+in the project, run with ngspice 45 in batch mode with signoff's start-up
+lines and the kit's corner models. They load the cell as ``bias_startup``
+does. The trim codes are operating points with ideal gate levels, checked
+against the transient at code 000 (25.047 nA against 25.045 nA). The return
+ratios before and after the current sense were run on the same bench: a
+power-up transient whose end point is given to the operating point as
+nodesets, then an AC run with the loop broken at the gates of M30 by a 1 GH
+inductor from ``Y`` and a 1 F capacitor from the test source. The dips step
+the input from 0 V to 1.9 V or 3.7 V in 100 ns and drop it to 0 V, 0.5 V,
+1.0 V, 1.3 V, 1.5 V or 1.7 V for 50 us with 10 us edges, at every corner and
+at -40 C, -20 C and 85 C. The trim-code start-ups and the mismatch samples
+are the ``bias_startup`` decks that signoff wrote, with the trim gate ties
+changed or with ``MC_MM_SWITCH=1`` and seeds 1 to 8.

@@ -4,11 +4,16 @@ Trim input (mirdo_trim_in)
 ``mirdo_trim_in`` turns one trim pin into a true and a complement signal at
 input level. There is one instance per pin (``xtin_f0`` to ``xtin_f4`` and
 ``xtin_vb0`` to ``xtin_vb2`` in ``mirdo_core``). The pin drives the gate of a
-long 5 V NMOS (M1) against one PB unit of pull-up (M2, 20 nA), and two static
+long 5 V NMOS (M1) against one PB unit of pull-up (M2, 20 nA), and two
 inverters from ``VIN`` follow the internal node ``sense``. A pin is a static
 logic level referred to ``VSS``. It is read as high above 1.2 V and low below
 0.4 V, and it tolerates any level up to ``VIN``, because it reaches only a
-gate.
+gate and the drain of its pull-down.
+
+Each pin is held low by MPD, a few nanoamperes from a VB mirror, so an open
+pin reads low once the bias generator runs. Each inverter draws its pull-up
+current through a PB unit, so a pin at an intermediate level, or one that
+moves slowly, costs at most three PB units.
 
 Ports
 -----
@@ -27,7 +32,7 @@ Ports
      -
    * - ``PB``
      - input
-     - PMOS bias gate from ``mirdo_bias`` (PB unit: 20 nA at tt, 27 C)
+     - PMOS bias gate from ``mirdo_bias`` (PB unit: 21 nA at tt, 27 C)
    * - ``PIN``
      - input
      - trim pin
@@ -37,6 +42,9 @@ Ports
    * - ``TB``
      - output
      - complement of ``T``
+   * - ``VB``
+     - input
+     - NMOS bias gate from ``mirdo_bias``, for the pin's pull-down
 
 Devices
 -------
@@ -56,6 +64,14 @@ Devices
      - pfet_g5v0d10v5
      - 1 / 10 um
      - one PB unit, 20 nA while the pin is high
+   * - MPD
+     - nfet_g5v0d10v5
+     - 0.42 / 20 um
+     - 3.6 nA to 7.9 nA from ``VB``, far below what a 10 kohm driver supplies
+   * - M3S, M5S
+     - pfet_g5v0d10v5
+     - 1 / 10 um
+     - one PB unit each, the pull-up current of the first and second inverter
    * - M3, M4
      - pfet, nfet_g5v0d10v5
      - 1 / 2 um
@@ -67,8 +83,13 @@ Devices
      - second inverter (``T`` to ``TB``), as M3 and M4
 
 Cw1 to Cw3 (5 fF each) are estimated wire loads on ``PB``, ``T`` and ``TB``.
-The outputs drive static gates only (a 120 um trim switch or an R4 switch), so
-the inverters need no strength.
+The outputs drive static gates only (a 120 um trim switch or an R4 switch).
+A PB unit charges a 120 um switch gate from 10% to 90% of the input in 21 us
+to 25 us (tt, 27 C and ff, -40 C), and the pull-downs are fast. A cap on the
+pull-down side alone would not do: the first version capped the second
+inverter's pull-down, and its plain pull-up drew 610 nA from ``VIN`` to
+charge the switch gate (see the failure note on the trim input drawing its
+load's charge from the input).
 
 Thresholds
 ----------
@@ -76,80 +97,84 @@ Thresholds
 The pin's switching level is where M1 sinks the pull-up current. It is set by
 M1's threshold and barely by ``VIN``.
 
-.. list-table:: Pin level at which T crosses VIN/2, pull-up 20 nA, from the schematic
+.. list-table:: Pin level at which the first stage switches, rising / falling, from the schematic
    :header-rows: 1
 
    * - Corner
      - -40 C
      - 27 C
      - 85 C
-   * - tt
-     - 0.895 to 0.897 V
-     - 0.803 to 0.806 V
-     - 0.723 to 0.725 V
-   * - ss
-     - 0.923 to 0.925 V
-     - 0.831 to 0.833 V
-     - 0.753 to 0.755 V
-   * - ff
-     - 0.869 to 0.871 V
-     - 0.775 to 0.779 V
-     - 0.695 to 0.697 V
-   * - sf
-     - 0.839 to 0.841 V
-     - 0.747 to 0.749 V
-     - 0.665 to 0.669 V
-   * - fs
-     - 0.953 to 0.955 V
-     - 0.861 to 0.863 V
-     - 0.781 to 0.783 V
+   * - tt, 3.3 V
+     - 0.906 / 0.896 V
+     - 0.808 / 0.796 V
+     - 0.718 / 0.704 V
+   * - ss, 1.9 V
+     - 0.931 / 0.927 V
+     - 0.833 / 0.827 V
+     - 0.743 / 0.736 V
+   * - ff, 3.7 V
+     - 0.883 / 0.872 V
+     - 0.785 / 0.772 V
+     - 0.695 / 0.680 V
+   * - sf, 1.9 V
+     - 0.840 / 0.834 V
+     - 0.739 / 0.732 V
+     - 0.645 / 0.637 V
+   * - fs, 1.9 V
+     - 0.960 / 0.955 V
+     - 0.862 / 0.856 V
+     - 0.772 / 0.764 V
 
-Each range spans ``VIN`` = 1.9 V and 3.7 V. ``TB`` crosses at the same pin
-level within 1 mV, and the cell has no hysteresis. With the pull-up at 10 nA
-or 40 nA, for a bias generator off its nominal current, the extremes move to
-0.619 V (sf, 85 C, 10 nA) and 0.989 V (fs, -40 C, 3.7 V, 40 nA), so the pin
-keeps at least 0.21 V of margin on either side. With the pin at 0.4 V or at
-1.2 V, ``T`` and ``TB`` were within 10 mV of their rails at every point.
+The pin moves at 0.5 mV/us to 0.9 mV/us in the bench, and ``sense`` lags it
+by a few microseconds, so the rising level reads a few millivolts high and
+the falling one a few millivolts low. The cell has no hysteresis of its own,
+and the static threshold lies between the two. The lowest and highest levels
+(0.637 V, sf, 85 C and 0.960 V, fs, -40 C) leave at least 0.24 V of margin to
+0.4 V and 1.2 V. ``T`` and ``TB`` reach their rails at both ends of every
+sweep.
 
 Supply current
 --------------
 
-.. list-table:: Current from VIN into one cell, pull-up 20 nA, from the schematic
+.. list-table:: Current from VIN into one cell, from the schematic
    :header-rows: 1
 
    * - Pin
-     - Range over corners, -40 C to 85 C, 1.9 V and 3.7 V
+     - Range over corners at -40 C, 27 C and 85 C
      - Worst point
    * - 0 V
-     - 6 pA to 18 pA
-     - sf, 85 C, 3.7 V
-   * - 0.4 V
-     - 6 pA to 0.42 nA
-     - sf, 85 C, 3.7 V
-   * - 1.2 V or ``VIN``
-     - 20.7 nA to 23.0 nA
-     - ff and fs, -40 C, 3.7 V
+     - 5 pA to 15 pA
+     - ff, 85 C, 3.7 V
+   * - ``VIN``
+     - 14.7 nA to 27.8 nA
+     - ff, -40 C, 3.7 V
+   * - peak over the sweep
+     - 43.4 nA to 85.5 nA
+     - ff, -40 C, 3.7 V
 
-The high-level current is the PB unit's, a little above 20 nA because M2 sees
-more drain-source voltage than the bias diode. The current of the bias diode
-itself is not counted here. With 0.5 um inverters the 0 V figure was 0.64 nA at
-sf, 85 C, 3.7 V, which is why the inverters are 2 um long.
+The high-level current is M2's PB unit. The peak, the row trim_pin_current
+(at most 100 nA), is M2 with one capped inverter passing through its
+threshold. The pull-down's current comes from whatever drives the pin, not
+from ``VIN``, and is zero with the pin low, so a regulator with every pin low
+draws nothing extra in its eight trim inputs.
 
-``T`` of a low pin is defined only once ``PB`` conducts. While the bias
-generator is still off, ``sense`` is held by leakage and capacitance alone, so
-the F and Vb codes during the first part of a start-up are not those of the
-pins.
+An open pin starting at 1.0 V is pulled below 0.4 V within 7 us to 24 us of
+the input's 10 us power-up ramp and ends within 0.2 uV of ``VSS`` at every
+corner and temperature, with ``T`` low. ``T`` of a low pin, and the pull-down,
+are defined only once ``PB`` and ``VB`` conduct. While the bias generator is
+still off, ``sense`` is held by leakage and capacitance alone, and the
+capped pull-ups cannot raise ``T`` or ``TB``, so the F and Vb codes during
+the first part of a start-up are not those of the pins.
 
 Runs
 ----
 
-All figures come from one scratch testbench, run with ngspice 45 in batch mode
-with signoff's start-up lines and the kit's corner models, and not kept in the
-project. It holds one ``mirdo_trim_in``, its ``PB`` from a pfet_g5v0d10v5
-W = 1 um L = 10 um diode on ``VIN`` fed by an ideal 10, 20 or 40 nA sink, a
-separate ``VIN`` source for the cell so that the diode current is excluded,
-and the pin driven through 10 kohm. For each corner, temperature (-40, 27,
-85 C), input (1.9 V, 3.7 V) and pull-up current it runs a DC sweep of the pin
-from 0 V to ``VIN`` in 2 mV steps for the thresholds, then a 200 us transient
-that holds the pin at 0 V, 0.4 V, 1.2 V and ``VIN`` for 50 us each (1 us
-edges) and averages the cell's input current over the last 10 us of each.
+The figures come from ``signoff sim signoff/mirdo.toml trim_pin -j 2`` on
+the schematic, every corner at -40 C, 27 C and 85 C. The bench holds one
+``mirdo_trim_in`` on a ``mirdo_bias`` loaded as in ``bias_startup``, with
+seven more trim inputs on the same bias, one of them with its pin open from
+1.0 V. The input ramps in 10 us; from 200 us the pin is swept through 10 kohm
+from 0 V to the corner's supply in 4 ms, held for 100 us and swept back in
+4 ms. Both outputs load the gate of an F trim switch, and the cell has a
+source of its own, so its current is measured alone. The rise times are from
+the same decks with two more measures.
