@@ -43,7 +43,10 @@ Pins
 Trim pins are static levels referred to VSS: high above 1.2 V, low below
 0.4 V, and any level up to VIN is tolerated. All zeros is the nominal code, so
 the regulator starts untrimmed while the trim registers are in reset. A pin
-costs about 20 nA while high.
+costs about 20 nA while high. An open pin is pulled low by 3.6 nA to 7.9 nA,
+which the pin's driver supplies while it holds the pin high. The pins switch
+at 0.64 V to 0.96 V over every corner from -40 C to 85 C, and a pin held at
+any level between draws at most 86 nA in its trim input.
 
 Electrical characteristics
 --------------------------
