@@ -7,9 +7,10 @@ bbot bot 0 v = 0.69 - 1.65m * (temper - 27)
 xdut top bot tapu tapl g0 g1 g2 g3 g4 0 mirdo_trim
 
 * the codes count from -16 to 15, one every 10 us after the first 10 us; each
-* gate is driven to 0 or the input through 64 kohm, the on-resistance of the
-* PMOS of the mirdo_trim_in inverter at 1.9 V, tt, 27 C (G4 takes the
-* complement of bit 4)
+* gate is driven to 0 or the input through 64 kohm (G4 takes the complement of
+* bit 4). The trim inputs pull a gate up through a pb unit, about 20 nA, so in
+* the regulator an edge takes some 25 us; the steps are read settled, so the
+* faster bench edge changes no figure
 vb0 d0 0 pulse(0 {vdd} 20u 10n 10n {10u - 10n} 20u)
 vb1 d1 0 pulse(0 {vdd} 30u 10n 10n {20u - 10n} 40u)
 vb2 d2 0 pulse(0 {vdd} 50u 10n 10n {40u - 10n} 80u)

@@ -464,9 +464,10 @@ others.
 
 The ``trim_steps`` testbench holds ``TOP`` at 1.6 V and ``BOT`` at the emitter
 voltage (0.69 V at 27 C, falling 1.65 mV/K) and counts through the codes, 10 us
-each, with every gate driven to 0 V or the input through 64 kohm, the
-on-resistance of the PMOS of the ``mirdo_trim_in`` inverter at 1.9 V (tt,
-27 C). Its rows
+each, with every gate driven to 0 V or the input through 64 kohm. In the
+regulator the trim inputs pull a switch gate up through a PB unit of about
+20 nA, so an edge there takes some 25 us; the steps are read settled at the
+end of each hold, so the bench's faster edges change none of them. Its rows
 in ``signoff/mirdo_trim.toml`` hold every step between 0.25% and 0.75% with the
 input at 1.9 V at all five corners. At sf the schematic gives 0.510% and 0.530%
 in the same testbench.
