@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists layout typical test signoff check clean characterise plots layout-plots
+.PHONY: all netlists layout typical test signoff check clean characterise plots layout-plots crossed
 
 all: netlists
 
@@ -68,3 +68,8 @@ layout-plots: $(LAYOUT_PLOTS)
 doc/plots/%_layout.png: build/layout/%.gds doc/plots/layout.py
 	klayout -zz -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp -r doc/plots/layout.py
+
+# each block's shortest bench at the corners that the locked ones leave out;
+# run by hand, not by CI, and its results are recorded in the datasheet
+crossed: netlists layout
+	tclsh benches/crossed/run.tcl
