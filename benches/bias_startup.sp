@@ -10,7 +10,7 @@ rg0 vin g0 100k
 rg1 vin g1 100k
 rg2 g2 0 100k
 
-xdut vin_cell 0 g0 g1 g2 vb pb mirdo_bias
+xdut vin_cell 0 g0 g1 g2 vb pb xn mirdo_bias
 
 * vb loads of the regulator, and the measured unit
 vload load 0 0.5

@@ -8,7 +8,7 @@ vcell vin vin_cell 0
 rg0 vin g0 100k
 rg1 vin g1 100k
 rg2 g2 0 100k
-xbias vin 0 g0 g1 g2 vb pb mirdo_bias
+xbias vin 0 g0 g1 g2 vb pb xn mirdo_bias
 vload load 0 0.5
 xtail1 load vb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail2 load vb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,11 +13,11 @@ xtin_vb1 VIN VSS pb TRIM_VB1 tvb1 tvb1_n vb mirdo_trim_in
 xtin_vb2 VIN VSS pb TRIM_VB2 tvb2 tvb2_n vb mirdo_trim_in
 
 * bias; the sign bit of r4 runs the other way, so code 000 is nominal
-xbias VIN VSS tvb0_n tvb1_n tvb2 vb pb mirdo_bias
+xbias VIN VSS tvb0_n tvb1_n tvb2 vb pb xn mirdo_bias
 
 * reference amplifier, driver and pass device
 xea VIN VSS vb tapu tapl pu a mirdo_ea_core
-xdrv VIN VSS vb pb pu a tapl gate VOUT mirdo_driver
+xdrv VIN VSS vb pb pu a tapl gate VOUT xn mirdo_driver
 xpass VIN gate VOUT mirdo_pass
 
 * divider and pnp feed both hang on the sense point, so a break there opens every path

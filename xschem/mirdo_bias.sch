@@ -11,6 +11,7 @@ C {ipin.sym} -500 -470 0 0 {name=p4 lab=G1}
 C {ipin.sym} -500 -440 0 0 {name=p5 lab=G2}
 C {opin.sym} -500 -410 0 0 {name=p6 lab=VB}
 C {opin.sym} -500 -380 0 0 {name=p7 lab=PB}
+C {opin.sym} -500 -350 0 0 {name=p8 lab=XN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -460 0 0 {name=MP1A
 W=1
 L=10

@@ -13,6 +13,7 @@ C {iopin.sym} -600 -200 0 0 {name=p6 lab=A}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=TAPL}
 C {iopin.sym} -600 -120 0 0 {name=p8 lab=GATE}
 C {iopin.sym} -600 -80 0 0 {name=p9 lab=VOUT}
+C {ipin.sym} -600 -40 0 0 {name=p10 lab=XN}
 T {current-source pull-up: three m1-side units, ip = 300 na} 0 -560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MU1
 W=20
@@ -719,7 +720,7 @@ C {lab_pin.sym} 4320 570 0 1 {name=l152 lab=SX}
 C {lab_pin.sym} 4320 630 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 4280 600 0 0 {name=l154 lab=VB}
 C {lab_pin.sym} 4320 600 0 1 {name=l155 lab=VSS}
-T {two vb units, 50 na, a sixth of ip} 4360 640 0 0 0.15 0.15 {}
+T {twelve vb units, 300 na = ip: brings the gate down from the hold} 4360 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4550 600 0 0 {name=MSU2
 W=1
 L=8
@@ -738,6 +739,186 @@ C {lab_pin.sym} 4570 570 0 1 {name=l156 lab=SX}
 C {lab_pin.sym} 4570 630 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 4530 600 0 0 {name=l158 lab=VB}
 C {lab_pin.sym} 4570 600 0 1 {name=l159 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 600 0 0 {name=MSU3
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 4820 570 0 1 {name=l300 lab=SX}
+C {lab_pin.sym} 4820 630 0 1 {name=l301 lab=VSS}
+C {lab_pin.sym} 4780 600 0 0 {name=l302 lab=VB}
+C {lab_pin.sym} 4820 600 0 1 {name=l303 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5050 600 0 0 {name=MSU4
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 5070 570 0 1 {name=l304 lab=SX}
+C {lab_pin.sym} 5070 630 0 1 {name=l305 lab=VSS}
+C {lab_pin.sym} 5030 600 0 0 {name=l306 lab=VB}
+C {lab_pin.sym} 5070 600 0 1 {name=l307 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5300 600 0 0 {name=MSU5
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 5320 570 0 1 {name=l308 lab=SX}
+C {lab_pin.sym} 5320 630 0 1 {name=l309 lab=VSS}
+C {lab_pin.sym} 5280 600 0 0 {name=l310 lab=VB}
+C {lab_pin.sym} 5320 600 0 1 {name=l311 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5550 600 0 0 {name=MSU6
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 5570 570 0 1 {name=l312 lab=SX}
+C {lab_pin.sym} 5570 630 0 1 {name=l313 lab=VSS}
+C {lab_pin.sym} 5530 600 0 0 {name=l314 lab=VB}
+C {lab_pin.sym} 5570 600 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5800 600 0 0 {name=MSU7
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 570 0 1 {name=l316 lab=SX}
+C {lab_pin.sym} 5820 630 0 1 {name=l317 lab=VSS}
+C {lab_pin.sym} 5780 600 0 0 {name=l318 lab=VB}
+C {lab_pin.sym} 5820 600 0 1 {name=l319 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6050 600 0 0 {name=MSU8
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 6070 570 0 1 {name=l320 lab=SX}
+C {lab_pin.sym} 6070 630 0 1 {name=l321 lab=VSS}
+C {lab_pin.sym} 6030 600 0 0 {name=l322 lab=VB}
+C {lab_pin.sym} 6070 600 0 1 {name=l323 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 600 0 0 {name=MSU9
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 6320 570 0 1 {name=l324 lab=SX}
+C {lab_pin.sym} 6320 630 0 1 {name=l325 lab=VSS}
+C {lab_pin.sym} 6280 600 0 0 {name=l326 lab=VB}
+C {lab_pin.sym} 6320 600 0 1 {name=l327 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6550 600 0 0 {name=MSU10
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 6570 570 0 1 {name=l328 lab=SX}
+C {lab_pin.sym} 6570 630 0 1 {name=l329 lab=VSS}
+C {lab_pin.sym} 6530 600 0 0 {name=l330 lab=VB}
+C {lab_pin.sym} 6570 600 0 1 {name=l331 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6800 600 0 0 {name=MSU11
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 6820 570 0 1 {name=l332 lab=SX}
+C {lab_pin.sym} 6820 630 0 1 {name=l333 lab=VSS}
+C {lab_pin.sym} 6780 600 0 0 {name=l334 lab=VB}
+C {lab_pin.sym} 6820 600 0 1 {name=l335 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7050 600 0 0 {name=MSU12
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 7070 570 0 1 {name=l336 lab=SX}
+C {lab_pin.sym} 7070 630 0 1 {name=l337 lab=VSS}
+C {lab_pin.sym} 7030 600 0 0 {name=l338 lab=VB}
+C {lab_pin.sym} 7070 600 0 1 {name=l339 lab=VSS}
 T {estimated wire loads} 4300 -560 0 0 0.15 0.15 {}
 C {capa.sym} 4300 -400 0 0 {name=Cw1
 m=1
@@ -788,3 +969,29 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 5200 -430 0 1 {name=l172 lab=EN}
 C {lab_pin.sym} 5200 -370 0 1 {name=l173 lab=VSS}
+T {pass device held off until the bias generator runs} 900 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 300 0 0 {name=MH
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 920 330 0 1 {name=l174 lab=GATE}
+C {lab_pin.sym} 920 270 0 1 {name=l175 lab=VIN}
+C {lab_pin.sym} 880 300 0 0 {name=l176 lab=XN}
+C {lab_pin.sym} 920 300 0 1 {name=l177 lab=VIN}
+C {capa.sym} 5350 -400 0 0 {name=Cw8
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 5350 -430 0 1 {name=l178 lab=XN}
+C {lab_pin.sym} 5350 -370 0 1 {name=l179 lab=VSS}
