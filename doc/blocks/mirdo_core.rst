@@ -148,6 +148,14 @@ Sizes
    * - MPD, MPM1 to MPM10
      - pfet W 2 um, L 4 um
      - 1.25 uA into the emitter from five VB units, ten times mirrored
+   * - MH
+     - pfet W 2 um, L 1 um
+     - holds the gate within a few millivolts of a 100 ns input step; leaks
+       under 4 pA at ff, 85 C, 3.7 V
+   * - MSU1 to MSU12
+     - nfet W 1 um, L 8 um (VB units)
+     - start-up pull-down, 300 nA (Ip) at tt, 27 C; brings the gate down
+       from the hold within the start-up time
 
 Loop
 ----
@@ -168,10 +176,18 @@ several percent at a few volts.
 Start-up and input steps
 ------------------------
 
-* Start-up pull-down: two VB units (50 nA) through a switch on node EN. EN is
-  pulled up by a PB unit and pulled down by a mirror of node a (M2 side) and
-  by a tenth of the M1 side, so the pull-down stops as soon as either side of
-  the pair conducts and leaves no offset.
+* Pass-gate hold: MH, a PMOS from ``VIN`` to the gate, has its gate on the
+  bias generator's start-up node ``XN``. ``XN`` is low while the generator is
+  off or restarting, so the pass device is held off, and it sits at ``VIN``
+  once the generator runs (13 uV below it at ff, 85 C, 3.7 V), where MH draws
+  no current.
+* Start-up pull-down: twelve VB units (300 nA) through a switch on node EN.
+  EN is pulled up by a PB unit and pulled down by a mirror of node a (M2
+  side) and by a tenth of the M1 side, so the pull-down stops as soon as
+  either side of the pair conducts and leaves no offset. After the hold it
+  first moves the gate about 1 V down to the pass device's threshold, then
+  slews the output at Ipd / Cc (see the failure note on the slow start-up
+  behind the pass-gate hold).
 * Rising input: CFF injects Cff dVIN/dt into MFF; MFM sinks it from the PMOS
   diode MPF, whose three mirrors push it into the gate. The injection is
   enabled (FENB high) only once TAPL is above an NMOS threshold, so it cannot
@@ -183,3 +199,129 @@ Start-up and input steps
   idle current is about 1 nA by translinear ratio, and a PB unit on each of
   MPF and MPD soaks up to 20 nA, so no idle current reaches the gate or node
   a.
+
+The driver carries an estimated wire load of 5 fF on ``XN``, for the route
+from ``mirdo_bias``, beside those on the gate (50 fF), ``PU`` and ``A``
+(20 fF each) and the small internal nodes (5 fF each).
+
+Power-up and input dips
+-----------------------
+
+On a power-up the gate follows ``VIN``, and the output stays near 0 V until
+the bias generator runs. The regulator then starts from below, with no
+overshoot. With a 10 us ramp at ff the pass device conducts before MH
+does, between about 1.0 V and 1.5 V of input, and the output rises to about
+0.5 V before the hold takes over.
+
+During a dip of the input to 1.0 V the bias current falls, and the current
+sense in ``mirdo_bias`` pulls ``XN`` low 5 us to 14 us after the input reaches
+1.0 V (tt, -40 C; ff, -20 C; ss and sf, -40 C). MH then pulls the gate towards
+the input, or at -40 C leaves it near ground with the pass device at its
+threshold, and the output falls with the load instead of following the
+input. On the return MH holds the gate at the input until the generator runs
+again, and the regulator restarts as from a power-up. After a dip to 0 V, ``XN`` stays
+0.2 V to 0.7 V above ground, so MH holds the gate on the return even where
+the sense cannot fire. At sf, -40 C, 1.9 V the bias generator restarted
+190 us after such a return, the output stayed at 0 V until then, and its
+highest value afterwards was 1.70 V.
+
+Where the generator restarts while the input is still rising (ff, 3.7 V), the
+hold releases during the generator's overshoot of ``VB``. The twelve VB units
+of the pull-down then sink about 3 uA, the gate drops below the pass device's
+threshold while the input is still 1 V below its final value, and the output
+rises to 1.85 V before the loop catches it.
+
+.. list-table:: bias_restart at each corner, worst of -40 C, -20 C and 85 C, from the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Dip
+     - Code 011
+     - Code 100
+     - Highest VOUT
+   * - tt, 3.3 V
+     - 50.4 us
+     - 32.2 us
+     - 19.8 us
+     - 22.3 us
+     - 1.721 V (dip, -20 C)
+   * - ss, 1.9 V
+     - 57.2 us
+     - 45.2 us
+     - 23.8 us
+     - 27.9 us
+     - 1.708 V (code 100, 85 C)
+   * - ff, 3.7 V
+     - 39.9 us
+     - 23.2 us
+     - 16.3 us
+     - 18.2 us
+     - 1.853 V (dip, -20 C)
+   * - sf, 1.9 V
+     - 61.7 us
+     - 45.5 us
+     - 24.4 us
+     - 27.6 us
+     - 1.635 V (code 100, -20 C)
+   * - fs, 1.9 V
+     - 56.7 us
+     - 45.5 us
+     - 22.5 us
+     - 26.7 us
+     - 1.690 V (code 100, 85 C)
+
+Settling is measured from each event, and from the start of the input's
+return for the dip. The limits are 100 us and 1.95 V.
+
+.. list-table:: startup at each corner, worst of -40 C and 85 C, 0 and 100 uA, from the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Settling to 2%
+     - Highest VOUT
+   * - tt
+     - 56.2 us (85 C, 100 uA)
+     - 1.600 V
+   * - ss
+     - 69.0 us (85 C, 100 uA)
+     - 1.594 V
+   * - ff
+     - 44.9 us (85 C, 100 uA)
+     - 1.602 V
+   * - sf
+     - 76.9 us (85 C, 100 uA)
+     - 1.597 V
+   * - fs
+     - 69.0 us (85 C, 100 uA)
+     - 1.591 V
+
+Before the hold the worst start-up was 80.0 us (fs, 85 C, 100 uA) and the
+highest start-up output 1.936 V (sf, at the trimmed code). The hold and the
+larger pull-down left the other rows within a few millivolts or tenths of a
+unit at sf, the corner run before and after: line_step peak 1.8749 V before
+and 1.8772 V after (85 C, 100 uA), load_release peak 1.8362 V and 1.8365 V,
+phase margin 78.458 and 78.445 degrees, psr 6.721 dB and 6.712 dB (85 C,
+1.9 V). Phase margin at ff is at least 77.5 degrees (85 C, 3.7 V, no load),
+quiescent current at tt is 2.665 uA, and the function bench reads 1.6066 V
+and 1.6012 V.
+
+Runs
+----
+
+The tables come from these commands, each at one corner, on the schematic
+with the drawn divider and error amplifier extracted::
+
+    signoff sim signoff/mirdo.toml bias_restart --corner CORNER -j 2
+    signoff sim signoff/mirdo.toml startup --corner CORNER -j 2
+    signoff sim signoff/mirdo.toml line_step --corner sf -j 2
+    signoff sim signoff/mirdo.toml load_release --corner sf -j 2
+    signoff sim signoff/mirdo.toml loop --corner sf -j 2
+    signoff sim signoff/mirdo.toml psr --corner sf -j 2
+
+The figures before the hold are the same benches on the previous netlists.
+The node voltages during the dips and MH's leakage come from scratch copies
+of the ``bias_restart`` decks that signoff wrote, with more nodes saved and,
+for the 0 V dips, the dip's depth changed, and from an operating point of MH
+alone with the ff corner header.
+

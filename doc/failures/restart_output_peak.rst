@@ -34,13 +34,29 @@ settled, because its edge kick did not fire on that return.
 Fix
 ---
 
-Not fixed. The step needs the pass gate held at the input while the bias
-generator is off, in ``mirdo_driver`` or ``mirdo_pass``; the dip may need the
-same, or a slower approach of the loop out of dropout. The row is in the
-pending list.
+MH, a PMOS (W = 2 um, L = 1 um) from ``VIN`` to the pass gate in
+``mirdo_driver``, has its gate on ``XN``, the bias generator's start-up node,
+which ``mirdo_bias`` now brings out. ``XN`` is low while the generator is off
+or restarting and at ``VIN`` once it runs, so the pass device is held off
+until then and MH draws nothing in regulation. On the step the output now
+stays near 0 V until the generator runs and starts from below. During the
+1.0 V dip the current sense pulls ``XN`` low, the output falls with the
+load, and the return is a fresh start-up.
+
+The hold made the start-up slow with the two-unit start-up pull-down (see the
+failure note on the slow start-up behind the pass-gate hold), which is now
+twelve VB units. The highest output over ``bias_restart`` is 1.853 V (ff,
+-20 C, on the dip's return) and the longest settling 61.7 us (sf, 85 C, the
+step). On the ff return the generator restarts while the input is still
+rising, and its overshoot of ``VB`` makes the pull-down sink about 3 uA just
+as the hold releases, which accounts for the remaining 250 mV. With eight
+units that return peaked at 1.78 V, but the start-up row then read 93.9 us at
+sf, 85 C, 100 uA.
 
 Run
 ---
 
 ``signoff sim signoff/mirdo.toml bias_restart`` on the schematic, and the
-same bench with the older ``mirdo_bias`` netlist at tt and ff.
+same bench with the older ``mirdo_bias`` netlist at tt and ff. After the fix,
+``signoff sim signoff/mirdo.toml bias_restart --corner CORNER -j 2`` at each
+of the five corners, on the schematic.
