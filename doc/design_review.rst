@@ -145,7 +145,7 @@ Second review
      - A constant pull-down of 5% of Ip is too weak to start the regulator in
        100 us, and a stronger constant one leaves an offset.
      - serious
-     - Held in principle. The pull-down is two VB units (a sixth of Ip) and is
-       released as soon as either side of the pair conducts, so it leaves no
-       offset.
+     - Held in principle. The pull-down is twelve VB units (equal to Ip) and
+       is released as soon as either side of the pair conducts, so it leaves
+       no offset.
      - startup bench at every corner, rows startup and startup_peak.
