@@ -30,7 +30,10 @@ tran 100n 900u 0 500n uic
 let above = vecmax(v(out) - v(vin))
 let above_tapu = vecmax(v(xdut.xcore.tapu) - v(vin))
 let above_tapl = vecmax(v(xdut.xcore.tapl) - v(vin))
-if above > 0.1 or above_tapu > 0.1 or above_tapl > 0.1
+let n_last = length(v(out)) - 1
+let order_top = v(out)[n_last] - v(xdut.xcore.tapu)[n_last]
+let order_span = v(xdut.xcore.tapu)[n_last] - v(xdut.xcore.tapl)[n_last]
+if above > 0.1 or above_tapu > 0.1 or above_tapl > 0.1 or order_top <= 0 or order_span <= 0
   echo "false solution with 0.5 us steps, run again with 0.2 us"
   tran 100n 900u 0 200n uic
 end
@@ -43,6 +46,9 @@ end
 let vout = v(out)
 let vsupply = v(vin)
 source benches/lib/sane.ctl
+let vtap = v(xdut.xcore.tapu)
+let vtap_low = v(xdut.xcore.tapl)
+source benches/lib/divider_order.ctl
 
 * event windows; the dip counts from the start of the input's return
 let event_at = vector(4)

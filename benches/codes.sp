@@ -29,9 +29,13 @@ let t_first = 200e-6
 let t_hold = 40e-6
 tran 100n 1.5m 0 500n uic
 * a newton step can land on a false solution of the divider's behavioural
-* resistors (output above the input); run again with shorter steps if so
+* resistors (output above the input, or taps out of order at the end); run
+* again with shorter steps if so
 let above = v(out) - v(vin)
-if vecmax(above) > 0.1
+let n_last = length(v(out)) - 1
+let order_top = v(out)[n_last] - v(xdut.xcore.tapu)[n_last]
+let order_span = v(xdut.xcore.tapu)[n_last] - v(xdut.xcore.tapl)[n_last]
+if vecmax(above) > 0.1 or order_top <= 0 or order_span <= 0
   echo "false solution with 0.5 us steps, run again with 0.2 us"
   tran 100n 1.5m 0 200n uic
 end
@@ -39,6 +43,9 @@ let f_code = (v(out) - v(xdut.xcore.emit))/(v(xdut.xcore.tapu) - v(xdut.xcore.ta
 let vout = v(out)
 let vsupply = v(vin)
 source benches/lib/sane.ctl
+let vtap = v(xdut.xcore.tapu)
+let vtap_low = v(xdut.xcore.tapl)
+source benches/lib/divider_order.ctl
 source benches/lib/codes.ctl
 echo "step_min_pct = $&step_min_pct"
 echo "step_max_pct = $&step_max_pct"

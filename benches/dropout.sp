@@ -10,14 +10,17 @@ xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
 xload out 0 bench_load
 
 .control
-save out vin xdut.xcore.xea.s xdut.xcore.pu xdut.xcore.xea.d2 xdut.xcore.tapu
+save out vin xdut.xcore.xea.s xdut.xcore.pu xdut.xcore.xea.d2 xdut.xcore.tapu xdut.xcore.tapl
 tran 1u 2.2m 0 2u uic
 * a newton step can land on a false solution of the divider's behavioural
-* resistors (output or upper tap above the input); run again with shorter
-* steps if so
+* resistors (output or upper tap above the input, or taps out of order at the
+* end); run again with shorter steps if so
 let above = v(out) - v(vin)
 let tap_above = v(xdut.xcore.tapu) - v(vin)
-if vecmax(above) > 0.1 or vecmax(tap_above) > 0.1
+let n_last = length(v(out)) - 1
+let order_top = v(out)[n_last] - v(xdut.xcore.tapu)[n_last]
+let order_span = v(xdut.xcore.tapu)[n_last] - v(xdut.xcore.tapl)[n_last]
+if vecmax(above) > 0.1 or vecmax(tap_above) > 0.1 or order_top <= 0 or order_span <= 0
   echo "false solution with 0.5 us steps, run again with 0.2 us"
   tran 1u 2.2m 0 200n uic
 end
@@ -26,6 +29,8 @@ let vsupply = v(vin)
 source benches/lib/sane.ctl
 let vtap = v(xdut.xcore.tapu)
 source benches/lib/tap_supply.ctl
+let vtap_low = v(xdut.xcore.tapl)
+source benches/lib/divider_order.ctl
 let hold_at = 190e-6
 let fall_from = 200e-6
 source benches/lib/dropout.ctl

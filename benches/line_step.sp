@@ -23,14 +23,17 @@ ef4 drive_f4 0 vin 0 {tf4}
 rf4 drive_f4 f4 10k
 
 .control
-save out vin xdut.xcore.tapu
+save out vin xdut.xcore.tapu xdut.xcore.tapl
 tran 20n 300u 0 500n uic
 * a newton step can land on a false solution of the divider's behavioural
-* resistors (output or upper tap above the input); run again with shorter
-* steps if so
+* resistors (output or upper tap above the input, or taps out of order at the
+* end); run again with shorter steps if so
 let above = v(out) - v(vin)
 let tap_above = v(xdut.xcore.tapu) - v(vin)
-if vecmax(above) > 0.1 or vecmax(tap_above) > 0.1
+let n_last = length(v(out)) - 1
+let order_top = v(out)[n_last] - v(xdut.xcore.tapu)[n_last]
+let order_span = v(xdut.xcore.tapu)[n_last] - v(xdut.xcore.tapl)[n_last]
+if vecmax(above) > 0.1 or vecmax(tap_above) > 0.1 or order_top <= 0 or order_span <= 0
   echo "false solution with 0.5 us steps, run again with 0.2 us"
   tran 20n 300u 0 200n uic
 end
@@ -39,6 +42,8 @@ let vsupply = v(vin)
 source benches/lib/sane.ctl
 let vtap = v(xdut.xcore.tapu)
 source benches/lib/tap_supply.ctl
+let vtap_low = v(xdut.xcore.tapl)
+source benches/lib/divider_order.ctl
 meas tran m_peak max v(out) from=100u to=300u
 meas tran m_dip min v(out) from=100u to=300u
 let vout_peak = m_peak

@@ -163,6 +163,32 @@ test tap_supply-2 {a tap 1.1 V above its input fails where the output passes san
     refused tap_supply_false checked
 } -result 1
 
+# divider_order.ctl
+
+# 1 when a case ran clean through its checks: no error, no refusal, and its
+# last line printed
+proc clean {name} {
+    lassign [run_case $name] status errors figures output
+    set refused [regexp -line {^divider_order: } $output]
+    expr {!$status && !$errors && !$refused && [dict exists $figures checked]}
+}
+
+test divider_order-1 {a divider that ends in order passes} -body {
+    clean divider_order_ok
+} -result 1
+
+test divider_order-2 {a lower tap above the output at the end fails} -body {
+    clean divider_order_low_above
+} -result 0
+
+test divider_order-3 {taps that cross only at the last point fail} -body {
+    clean divider_order_swapped
+} -result 0
+
+test divider_order-4 {a missing lower tap vector fails} -body {
+    clean divider_order_missing
+} -result 0
+
 # zeroslope.ctl
 
 test zeroslope-1 {feedback ratio that cancels -2 mv/k} -body {

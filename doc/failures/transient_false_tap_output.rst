@@ -25,14 +25,23 @@ measures settling to whatever level the run ends at, so a run stuck at
 Fix
 ---
 
-Not fixed. The power-up benches should also rerun and then fail where a tap
-rises above VOUT, and the startup bench should require its final value near
-1.6 V, as ``bias_restart`` does. With the twelve-unit pull-down the same
-point regulates on its first run (``vout_final`` 1.5786 V), but nothing in
-the benches would catch the next occurrence.
+Every power-up bench (startup, line_step, load_release, dropout, psr,
+codes, quiescent and bias_restart) now also reads the divider's order at
+the last point of its run. Where VOUT is not above the upper tap, or the
+upper tap not above the lower one, the run is taken again with 0.2 us steps,
+and ``benches/lib/divider_order.ctl`` fails it if the order is still broken
+(tested in ``tests/measure.test`` on a lower tap left 0.76 V above the
+output, on taps that cross at the last point only, and on a missing tap). The
+startup bench also fails a run that ends more than 0.15 V from 1.6 V, as
+``bias_restart`` does. With the twelve-unit pull-down the point above
+regulates on its first run (``vout_final`` 1.5786 V).
 
 Run
 ---
+
+After the fix, ``signoff sim signoff/mirdo.toml startup --corner sf -j 2``
+(schematic, extracted amplifier and divider): worst settle 76.85 us, every
+run in order and ending between 1.58 V and 1.60 V.
 
 ``signoff sim signoff/mirdo.toml startup --corner fs -j 2`` on the schematic
 with the eight-unit pull-down, and a scratch copy of its deck with more
