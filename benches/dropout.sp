@@ -3,15 +3,17 @@ mirdo dropout: input swept down from 3.3 v at 100 ua
 .include benches/lib/fixtures.spice
 .param iload=1e-4
 
-* start at the corner's supply, hold 3.3 v, then fall at 1 v/ms, slow against the loop
-vsup sup 0 pwl(0 0 10u {vdd} 50u {vdd} 60u 3.3 200u 3.3 2.2m 1.4)
+* start at the corner's supply, hold 3.3 v, then fall at 1 v/ms, slow against the loop;
+* the sweep stops at 1.5 v because near 1.4 v the bias generator stops and
+* the pass gate is held off, which leaves the taps near ground
+vsup sup 0 pwl(0 0 10u {vdd} 50u {vdd} 60u 3.3 200u 3.3 2.1m 1.5)
 rsup sup vin 1
 xdut vin out 0 0 0 0 0 0 0 0 0 mirdo
 xload out 0 bench_load
 
 .control
 save out vin xdut.xcore.xea.s xdut.xcore.pu xdut.xcore.xea.d2 xdut.xcore.tapu xdut.xcore.tapl
-tran 1u 2.2m 0 2u uic
+tran 1u 2.1m 0 2u uic
 * a newton step can land on a false solution of the divider's behavioural
 * resistors (output or upper tap above the input, or taps out of order at the
 * end); run again with shorter steps if so
@@ -22,7 +24,7 @@ let order_top = v(out)[n_last] - v(xdut.xcore.tapu)[n_last]
 let order_span = v(xdut.xcore.tapu)[n_last] - v(xdut.xcore.tapl)[n_last]
 if vecmax(above) > 0.1 or vecmax(tap_above) > 0.1 or order_top <= 0 or order_span <= 0
   echo "false solution with 0.5 us steps, run again with 0.2 us"
-  tran 1u 2.2m 0 200n uic
+  tran 1u 2.1m 0 200n uic
 end
 let vout = v(out)
 let vsupply = v(vin)

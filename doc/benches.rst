@@ -30,7 +30,7 @@ scripts in ``benches/lib/*.ctl`` are tested on signals with known answers in
      - power-up, then the mean input current over 300 us to 400 us, no load
      - ``iq_ua``
    * - dropout
-     - input held at 3.3 V, then down to 1.4 V at about 1 V/ms, 100 uA
+     - input held at 3.3 V, then down to 1.5 V at about 1 V/ms, 100 uA
      - ``dropout_mv`` where VOUT is 2% below its value at 3.3 V; tail and pair
        drain voltages as the input passes 1.9 V
    * - loop
