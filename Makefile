@@ -72,5 +72,6 @@ doc/plots/%_layout.png: build/layout/%.gds doc/plots/layout.py
 # each block's shortest bench at the corners that the locked ones leave out;
 # run by hand, not by CI, and its results are recorded in the datasheet
 CROSSED_JOBS ?= 1
+CROSSED_BENCHES ?=
 crossed: netlists layout
-	tclsh benches/crossed/run.tcl $(CROSSED_JOBS)
+	tclsh benches/crossed/run.tcl $(CROSSED_JOBS) $(CROSSED_BENCHES)

@@ -1,6 +1,6 @@
 # each block's shortest bench once at every crossed corner; prints the rows'
 # verdicts and keeps each run's whole output under build/crossed/
-# usage: tclsh benches/crossed/run.tcl ?jobs?
+# usage: tclsh benches/crossed/run.tcl ?jobs? ?bench ...?
 
 set benches {
     mirdo function
@@ -71,6 +71,12 @@ proc collect {chan} {
 }
 
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 1}]
+set only [lrange $argv 1 end]
+foreach name $only {
+    if {$name ni [lmap {config bench} $benches {set bench}]} {
+        error "no crossed bench named $name"
+    }
+}
 if {![string is integer -strict $jobs] || $jobs < 1} {
     error "jobs must be a positive integer, not $jobs"
 }
@@ -82,6 +88,9 @@ file mkdir build/crossed
 
 set queue {}
 foreach {config bench} $benches {
+    if {[llength $only] > 0 && $bench ni $only} {
+        continue
+    }
     foreach corner $corners {
         lappend queue $config $bench $corner
     }
