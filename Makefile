@@ -38,12 +38,18 @@ build/layout/%.gds: layout/%.tcl | build/layout
 typical: netlists
 	signoff sim signoff/mirdo.toml function --corner tt
 
+# cpu minutes of a recipe's children so far (user plus system), for the ci log
+CPU_MINUTES = LC_ALL=C times | awk -v label=$(1) 'function seconds(field) { split(field, part, "m"); \
+	  sub("s", "", part[2]); return part[1] * 60 + part[2] } \
+	  NR == 2 { printf "cpu: %s %.1f min\n", label, (seconds($$1) + seconds($$2)) / 60 }'
+
 test: netlists
-	tclsh tests/all.tcl
+	@tclsh tests/all.tcl && $(call CPU_MINUTES,tests)
 
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
+	  $(call CPU_MINUTES,"up to $$config"); \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
