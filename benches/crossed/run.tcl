@@ -39,7 +39,7 @@ proc start_next {} {
     }
     set queue [lassign $queue config bench corner]
     set command [list signoff sim benches/crossed/$config.toml $bench --corner $corner \
-        --out build/crossed/$bench-$corner -j 1 2>@1]
+        --out build/crossed/$bench-$corner --samples 0 -j 1 2>@1]
     set chan [open |$command r]
     fconfigure $chan -blocking 0
     dict set running $chan [list $bench $corner ""]
