@@ -1,8 +1,9 @@
 mirdo function: whole regulator at the nominal code
+* run by benches/settled.tcl, which powers the circuit up first
 .include spice/mirdo.spice
 .include benches/lib/fixtures.spice
 
-vsup sup 0 {vdd}
+vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup vin 1
 xdut vin vout 0 f0 f1 f2 f3 f4 b0 b1 b2 mirdo
 xload vout 0 bench_load
@@ -17,14 +18,7 @@ xb0 b0 0 bench_tie level=0
 xb1 b1 0 bench_tie level=0
 xb2 b2 0 bench_tie level=0
 
-* the divider's behavioural resistors throw newton far out from a cold start
-.nodeset v(vout)=1.6 v(xdut.xcore.tapu)=1.52 v(xdut.xcore.tapl)=1.37 v(xdut.xcore.emit)=0.7
-.nodeset v(xdut.xcore.vb)=0.85 v(xdut.xcore.pb)={vdd - 1.1} v(xdut.xcore.gate)={vdd - 1.1}
-.option itl1=1000
-
 .control
-save vout vin xdut.xcore.tapu xdut.xcore.tapl xdut.xcore.emit xdut.xcore.gate xdut.xcore.vb
-op
 let vo = v(vout)
 let vtap = v(xdut.xcore.tapu) - v(xdut.xcore.tapl)
 let vtop = v(vin)

@@ -2,8 +2,8 @@ Testbenches
 ===========
 
 Each bench of ``signoff/mirdo.toml`` is a plain ngspice deck under
-``benches/``, except the trim search (``benches/trim.tcl``), the loop bench,
-which ``benches/settled.tcl`` runs, and the three peak benches (startup,
+``benches/``, except the trim search (``benches/trim.tcl``), the function
+and loop benches, which ``benches/settled.tcl`` runs, and the three peak benches (startup,
 load_release, line_step), which ``benches/peak.tcl`` runs at the corner's
 trimmed F code. Every deck feeds the
 regulator from a source behind 1 ohm, loads it with ``bench_load`` (a kit NMOS
@@ -19,7 +19,8 @@ scripts in ``benches/lib/*.ctl`` are tested on signals with known answers in
      - Analysis
      - Figures
    * - function
-     - operating point at the nominal code, tt, 0 and 100 uA
+     - power-up, then an operating point from its last state, at the nominal
+       code, tt, 0 and 100 uA
      - ``vout``, ``dvgs``
    * - trim
      - trim search at 27 C, 3.3 V, no load, then -40 C to 85 C in 5 C steps at
