@@ -149,3 +149,89 @@ Second review
        is released as soon as either side of the pair conducts, so it leaves
        no offset.
      - startup bench at every corner, rows startup and startup_peak.
+
+Third review
+------------
+
+The third review read the schematic design with its figures at the five
+corners. Figures here are from the CI run named in the README's table of
+results unless a bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - sf, 20 mismatch samples. The untrimmed output sits 60 mV low at sf,
+       the F trim corrects that offset with the PTAT slope, and the corner
+       drifts 120 ppm/C after trim (sample 7 of 20: 174.3 ppm/C).
+     - serious
+     - Held. The bias current VGS/R4 of a 5 V NMOS reads 19% low at sf,
+       where that NMOS is fast and res_high_po high, and the tail's
+       coefficient is steeper there. @R21FIX@
+     - rows drift_mismatch_sf, output_low_mismatch_sf and
+       output_high_mismatch_sf (trim bench, 20 samples at sf).
+   * - R2-2
+     - An undriven trim pin at 0.6 V to 1.0 V puts both inverters of
+       mirdo_trim_in into conduction, 6.6 uA at tt and 7.2 uA at ff.
+     - moderate
+     - Held. Each pin is held low by a few nanoamperes from a VB mirror, and
+       each inverter draws its pull-up current through a PB unit. The pin
+       levels from the trim_pin bench are in the datasheet. The circuit fault
+       trim_in_uncapped_stage (one cap tied to VSS) draws 3.26 uA and fails
+       the row.
+     - trim_pin bench at every corner, row trim_pin_current.
+   * - R2-3
+     - Once mirdo_trim is extracted, the trim bench cannot find the
+       divider's bottom unit, whose name, hierarchy and dummies differ from
+       the schematic's, so every trim run fails.
+     - serious
+     - Held. The divider probe looks for the unit whose one end is ``BOT``
+       under any name and level and skips dummies with both ends on one net.
+       A test case cut from ``signoff extract`` output holds it.
+     - trimsearch tests (tests/cases/divider_extracted.spice); every trim
+       run of the CI run, which reads the extracted array.
+   * - R2-4
+     - fs, -20 C, a 0 to 3.7 V step: the bias cell latched off, and with
+       the bias off nothing held the pass gate, so VOUT sat at 2.2 V.
+     - serious
+     - Held. The start-up fires whenever the cell's current is below about
+       half its value, whatever the input did before, and a PMOS holds the
+       pass gate at the input while the bias is off. @R24FIG@
+     - bias_restart bench (step, dip to 1.0 V, R4 code changes) at every
+       corner and -40 C, -20 C and 85 C, rows bias_restart.settle_us and
+       bias_restart.vout_peak.
+   * - R2-5
+     - A fault in a block that the model fits alone moves model and
+       transistors together and is trimmed out, and a schematic patch to a
+       drawn cell no longer reaches the rows.
+     - serious
+     - The layout fault tapl_one_unit_off moves TAPL one unit in
+       mirdo_trim's Magic script and fails LVS. The circuit fault
+       trim_in_uncapped_stage in mirdo_trim_in, which stays schematic, fails
+       trim_pin_current. The fault that must move a figure of the model
+       comes with the model and is listed as pending (fault_model).
+     - [[fault]] entries of signoff/mirdo_trim.toml and signoff/mirdo.toml.
+   * - R2-6
+     - CI on a 2-core machine: 25 trim runs of 13 to 20 minutes each put
+       the check far over 120 minutes.
+     - serious
+     - Held. Each operating point of the trim bench now starts from its
+       neighbour's solution through a nodeset and needs about a dozen Newton
+       iterations instead of about 1500. A trim run at tt took 41 s of CPU
+       against 810 s before. @R26FIG@
+     - .ci/run's printed wall and CPU time; doc/benches.rst.
+   * - R2-7
+     - The peak rows ran at code 0, while a trimmed part at sf sits up to
+       60 mV higher.
+     - moderate
+     - Held. startup, load_release and line_step find the F code nearest
+       1.6 V at 27 C by bisection at Vb 0 inside the bench, then run at that
+       code. bias_restart changes the R4 code while the regulator runs.
+     - rows startup_peak, load_release_peak, line_step_peak and
+       bias_restart.vout_peak.

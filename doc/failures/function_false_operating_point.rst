@@ -31,6 +31,7 @@ Run
 
 ``tclsh benches/crossed/run.tcl`` (function), and ``signoff sim
 benches/crossed/mirdo.toml function --corner sf_low_rc`` (also fs_hot,
-ff_hot_low, ff_high_rc) after the fix, extracted core and trim array, rest
+ff_hot_low, ff_high_rc) after the fix, with the bias generator of VB/R4 alone,
+extracted core and trim array, rest
 schematic: 1.6211 V and 1.6168 V at sf_low_rc, 1.5797 V and 1.5725 V at
 fs_hot, 1.5997 V and 1.5928 V at ff_hot_low, every run converged.
