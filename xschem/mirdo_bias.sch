@@ -256,9 +256,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 -490 0 1 {name=l49 lab=VIN}
 C {lab_pin.sym} 580 -460 0 0 {name=l50 lab=PB}
-C {lab_pin.sym} 620 -430 0 1 {name=l51 lab=VB}
+C {lab_pin.sym} 620 -430 0 1 {name=l51 lab=QS}
 C {lab_pin.sym} 620 -460 0 1 {name=l52 lab=VIN}
-T {five units feed r4 100 na} 530 -420 0 0 0.2 0.2 {}
+T {five units feed qs, 100 na} 530 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -460 0 0 {name=MP2B
 W=1
 L=10
@@ -275,9 +275,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 860 -490 0 1 {name=l53 lab=VIN}
 C {lab_pin.sym} 820 -460 0 0 {name=l54 lab=PB}
-C {lab_pin.sym} 860 -430 0 1 {name=l55 lab=VB}
+C {lab_pin.sym} 860 -430 0 1 {name=l55 lab=QS}
 C {lab_pin.sym} 860 -460 0 1 {name=l56 lab=VIN}
-T {five units feed r4 100 na} 770 -420 0 0 0.2 0.2 {}
+T {five units feed qs, 100 na} 770 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -460 0 0 {name=MP2C
 W=1
 L=10
@@ -294,9 +294,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1100 -490 0 1 {name=l57 lab=VIN}
 C {lab_pin.sym} 1060 -460 0 0 {name=l58 lab=PB}
-C {lab_pin.sym} 1100 -430 0 1 {name=l59 lab=VB}
+C {lab_pin.sym} 1100 -430 0 1 {name=l59 lab=QS}
 C {lab_pin.sym} 1100 -460 0 1 {name=l60 lab=VIN}
-T {five units feed r4 100 na} 1010 -420 0 0 0.2 0.2 {}
+T {five units feed qs, 100 na} 1010 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -460 0 0 {name=MP2D
 W=1
 L=10
@@ -313,9 +313,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1340 -490 0 1 {name=l61 lab=VIN}
 C {lab_pin.sym} 1300 -460 0 0 {name=l62 lab=PB}
-C {lab_pin.sym} 1340 -430 0 1 {name=l63 lab=VB}
+C {lab_pin.sym} 1340 -430 0 1 {name=l63 lab=QS}
 C {lab_pin.sym} 1340 -460 0 1 {name=l64 lab=VIN}
-T {five units feed r4 100 na} 1250 -420 0 0 0.2 0.2 {}
+T {five units feed qs, 100 na} 1250 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -460 0 0 {name=MP2E
 W=1
 L=10
@@ -332,12 +332,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1580 -490 0 1 {name=l65 lab=VIN}
 C {lab_pin.sym} 1540 -460 0 0 {name=l66 lab=PB}
-C {lab_pin.sym} 1580 -430 0 1 {name=l67 lab=VB}
+C {lab_pin.sym} 1580 -430 0 1 {name=l67 lab=QS}
 C {lab_pin.sym} 1580 -460 0 1 {name=l68 lab=VIN}
-T {five units feed r4 100 na} 1490 -420 0 0 0.2 0.2 {}
+T {five units feed qs, 100 na} 1490 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 -200 0 0 {name=R1
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 620 -200 0 0 {name=l71 lab=VSS}
 T {half-step unit of r4} 570 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 -90 0 0 {name=R2
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -357,7 +357,7 @@ C {lab_pin.sym} 620 -90 0 0 {name=l74 lab=VSS}
 T {half-step unit of r4} 570 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 20 0 0 {name=R3
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 620 20 0 0 {name=l77 lab=VSS}
 T {half-step unit of r4} 570 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 130 0 0 {name=R4
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 620 130 0 0 {name=l80 lab=VSS}
 T {half-step unit of r4} 570 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 240 0 0 {name=R5
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 620 240 0 0 {name=l83 lab=VSS}
 T {half-step unit of r4} 570 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 350 0 0 {name=R6
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -397,7 +397,7 @@ C {lab_pin.sym} 620 350 0 0 {name=l86 lab=VSS}
 T {half-step unit of r4} 570 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 460 0 0 {name=R7
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -407,7 +407,7 @@ C {lab_pin.sym} 620 460 0 0 {name=l89 lab=VSS}
 T {half-step unit of r4} 570 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 570 0 0 {name=R8
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 620 570 0 0 {name=l92 lab=VSS}
 T {half-step unit of r4} 570 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 680 0 0 {name=R9
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -427,7 +427,7 @@ C {lab_pin.sym} 620 680 0 0 {name=l95 lab=VSS}
 T {half-step unit of r4} 570 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 790 0 0 {name=R10
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -437,7 +437,7 @@ C {lab_pin.sym} 620 790 0 0 {name=l98 lab=VSS}
 T {half-step unit of r4} 570 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 -200 0 0 {name=R11
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 860 -200 0 0 {name=l101 lab=VSS}
 T {half-step unit of r4} 810 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 -90 0 0 {name=R12
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -457,7 +457,7 @@ C {lab_pin.sym} 860 -90 0 0 {name=l104 lab=VSS}
 T {half-step unit of r4} 810 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 20 0 0 {name=R13
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 860 20 0 0 {name=l107 lab=VSS}
 T {half-step unit of r4} 810 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 130 0 0 {name=R14
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -477,7 +477,7 @@ C {lab_pin.sym} 860 130 0 0 {name=l110 lab=VSS}
 T {half-step unit of r4} 810 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 240 0 0 {name=R15
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -487,7 +487,7 @@ C {lab_pin.sym} 860 240 0 0 {name=l113 lab=VSS}
 T {half-step unit of r4} 810 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 350 0 0 {name=R16
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -497,7 +497,7 @@ C {lab_pin.sym} 860 350 0 0 {name=l116 lab=VSS}
 T {half-step unit of r4} 810 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 460 0 0 {name=R17
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -507,7 +507,7 @@ C {lab_pin.sym} 860 460 0 0 {name=l119 lab=VSS}
 T {half-step unit of r4} 810 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 570 0 0 {name=R18
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -517,7 +517,7 @@ C {lab_pin.sym} 860 570 0 0 {name=l122 lab=VSS}
 T {half-step unit of r4} 810 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 680 0 0 {name=R19
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -527,7 +527,7 @@ C {lab_pin.sym} 860 680 0 0 {name=l125 lab=VSS}
 T {half-step unit of r4} 810 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 790 0 0 {name=R20
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -537,7 +537,7 @@ C {lab_pin.sym} 860 790 0 0 {name=l128 lab=VSS}
 T {half-step unit of r4} 810 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 -200 0 0 {name=R21
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -547,7 +547,7 @@ C {lab_pin.sym} 1100 -200 0 0 {name=l131 lab=VSS}
 T {half-step unit of r4} 1050 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 -90 0 0 {name=R22
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -557,7 +557,7 @@ C {lab_pin.sym} 1100 -90 0 0 {name=l134 lab=VSS}
 T {half-step unit of r4} 1050 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 20 0 0 {name=R23
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -567,7 +567,7 @@ C {lab_pin.sym} 1100 20 0 0 {name=l137 lab=VSS}
 T {half-step unit of r4} 1050 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 130 0 0 {name=R24
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -577,7 +577,7 @@ C {lab_pin.sym} 1100 130 0 0 {name=l140 lab=VSS}
 T {half-step unit, 4-step segment} 1050 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 240 0 0 {name=R25
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -587,7 +587,7 @@ C {lab_pin.sym} 1100 240 0 0 {name=l143 lab=VSS}
 T {half-step unit, 4-step segment} 1050 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 350 0 0 {name=R26
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -597,7 +597,7 @@ C {lab_pin.sym} 1100 350 0 0 {name=l146 lab=VSS}
 T {half-step unit, 4-step segment} 1050 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 460 0 0 {name=R27
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -607,7 +607,7 @@ C {lab_pin.sym} 1100 460 0 0 {name=l149 lab=VSS}
 T {half-step unit, 4-step segment} 1050 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 570 0 0 {name=R28
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -617,7 +617,7 @@ C {lab_pin.sym} 1100 570 0 0 {name=l152 lab=VSS}
 T {half-step unit, 4-step segment} 1050 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 680 0 0 {name=R29
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -627,7 +627,7 @@ C {lab_pin.sym} 1100 680 0 0 {name=l155 lab=VSS}
 T {half-step unit, 4-step segment} 1050 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 790 0 0 {name=R30
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -637,7 +637,7 @@ C {lab_pin.sym} 1100 790 0 0 {name=l158 lab=VSS}
 T {half-step unit, 4-step segment} 1050 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 -200 0 0 {name=R31
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -647,7 +647,7 @@ C {lab_pin.sym} 1340 -200 0 0 {name=l161 lab=VSS}
 T {half-step unit, 4-step segment} 1290 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 -90 0 0 {name=R32
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -657,7 +657,7 @@ C {lab_pin.sym} 1340 -90 0 0 {name=l164 lab=VSS}
 T {half-step unit, 2-step segment} 1290 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 20 0 0 {name=R33
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -667,7 +667,7 @@ C {lab_pin.sym} 1340 20 0 0 {name=l167 lab=VSS}
 T {half-step unit, 2-step segment} 1290 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 130 0 0 {name=R34
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -677,7 +677,7 @@ C {lab_pin.sym} 1340 130 0 0 {name=l170 lab=VSS}
 T {half-step unit, 2-step segment} 1290 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 240 0 0 {name=R35
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -687,7 +687,7 @@ C {lab_pin.sym} 1340 240 0 0 {name=l173 lab=VSS}
 T {half-step unit, 2-step segment} 1290 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 350 0 0 {name=R36
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -697,7 +697,7 @@ C {lab_pin.sym} 1340 350 0 0 {name=l176 lab=VSS}
 T {half-step unit, 1-step segment} 1290 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 460 0 0 {name=R37
 W=0.35
-L=252
+L=869
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -933,7 +933,7 @@ C {lab_pin.sym} 2600 -200 0 0 {name=l225 lab=VB}
 C {lab_pin.sym} 2640 -170 0 1 {name=l226 lab=VSS}
 C {lab_pin.sym} 2640 -200 0 1 {name=l227 lab=VSS}
 T {four vb units, 100 na} 2550 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -200 0 0 {name=CM model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -200 0 0 {name=CM model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -230 0 1 {name=l228 lab=Y}
 C {lab_pin.sym} 2900 -170 0 1 {name=l229 lab=CMZ}
 T {miller capacitor splits y and vb} 2830 -160 0 0 0.2 0.2 {}
@@ -1105,3 +1105,457 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 2860 110 0 1 {name=l267 lab=S}
 C {lab_pin.sym} 2860 170 0 1 {name=l268 lab=VSS}
 T {estimated wire load} 2790 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 -200 0 0 {name=R38
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 -230 0 1 {name=l301 lab=QS}
+C {lab_pin.sym} 4480 -170 0 1 {name=l302 lab=R5_1}
+C {lab_pin.sym} 4460 -200 0 0 {name=l303 lab=VSS}
+T {half-step unit of r5} 4410 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 -90 0 0 {name=R39
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 -120 0 1 {name=l304 lab=R5_1}
+C {lab_pin.sym} 4480 -60 0 1 {name=l305 lab=R5_2}
+C {lab_pin.sym} 4460 -90 0 0 {name=l306 lab=VSS}
+T {half-step unit of r5} 4410 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 20 0 0 {name=R40
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 -10 0 1 {name=l307 lab=R5_2}
+C {lab_pin.sym} 4480 50 0 1 {name=l308 lab=R5_3}
+C {lab_pin.sym} 4460 20 0 0 {name=l309 lab=VSS}
+T {half-step unit of r5} 4410 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 130 0 0 {name=R41
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 100 0 1 {name=l310 lab=R5_3}
+C {lab_pin.sym} 4480 160 0 1 {name=l311 lab=R5_4}
+C {lab_pin.sym} 4460 130 0 0 {name=l312 lab=VSS}
+T {half-step unit of r5} 4410 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 240 0 0 {name=R42
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 210 0 1 {name=l313 lab=R5_4}
+C {lab_pin.sym} 4480 270 0 1 {name=l314 lab=R5_5}
+C {lab_pin.sym} 4460 240 0 0 {name=l315 lab=VSS}
+T {half-step unit of r5} 4410 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 350 0 0 {name=R43
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 320 0 1 {name=l316 lab=R5_5}
+C {lab_pin.sym} 4480 380 0 1 {name=l317 lab=R5_6}
+C {lab_pin.sym} 4460 350 0 0 {name=l318 lab=VSS}
+T {half-step unit of r5} 4410 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 460 0 0 {name=R44
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 430 0 1 {name=l319 lab=R5_6}
+C {lab_pin.sym} 4480 490 0 1 {name=l320 lab=R5_7}
+C {lab_pin.sym} 4460 460 0 0 {name=l321 lab=VSS}
+T {half-step unit of r5} 4410 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 570 0 0 {name=R45
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 540 0 1 {name=l322 lab=R5_7}
+C {lab_pin.sym} 4480 600 0 1 {name=l323 lab=R5_8}
+C {lab_pin.sym} 4460 570 0 0 {name=l324 lab=VSS}
+T {half-step unit of r5} 4410 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 680 0 0 {name=R46
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 650 0 1 {name=l325 lab=R5_8}
+C {lab_pin.sym} 4480 710 0 1 {name=l326 lab=R5_9}
+C {lab_pin.sym} 4460 680 0 0 {name=l327 lab=VSS}
+T {half-step unit of r5} 4410 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4480 790 0 0 {name=R47
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4480 760 0 1 {name=l328 lab=R5_9}
+C {lab_pin.sym} 4480 820 0 1 {name=l329 lab=R5_10}
+C {lab_pin.sym} 4460 790 0 0 {name=l330 lab=VSS}
+T {half-step unit of r5} 4410 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 -200 0 0 {name=R48
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 -230 0 1 {name=l331 lab=R5_10}
+C {lab_pin.sym} 4720 -170 0 1 {name=l332 lab=R5_11}
+C {lab_pin.sym} 4700 -200 0 0 {name=l333 lab=VSS}
+T {half-step unit of r5} 4650 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 -90 0 0 {name=R49
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 -120 0 1 {name=l334 lab=R5_11}
+C {lab_pin.sym} 4720 -60 0 1 {name=l335 lab=R5_12}
+C {lab_pin.sym} 4700 -90 0 0 {name=l336 lab=VSS}
+T {half-step unit of r5} 4650 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 20 0 0 {name=R50
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 -10 0 1 {name=l337 lab=R5_12}
+C {lab_pin.sym} 4720 50 0 1 {name=l338 lab=R5_13}
+C {lab_pin.sym} 4700 20 0 0 {name=l339 lab=VSS}
+T {half-step unit of r5} 4650 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 130 0 0 {name=R51
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 100 0 1 {name=l340 lab=R5_13}
+C {lab_pin.sym} 4720 160 0 1 {name=l341 lab=R5_14}
+C {lab_pin.sym} 4700 130 0 0 {name=l342 lab=VSS}
+T {half-step unit of r5} 4650 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 240 0 0 {name=R52
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 210 0 1 {name=l343 lab=R5_14}
+C {lab_pin.sym} 4720 270 0 1 {name=l344 lab=R5_15}
+C {lab_pin.sym} 4700 240 0 0 {name=l345 lab=VSS}
+T {half-step unit of r5} 4650 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 350 0 0 {name=R53
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 320 0 1 {name=l346 lab=R5_15}
+C {lab_pin.sym} 4720 380 0 1 {name=l347 lab=R5_16}
+C {lab_pin.sym} 4700 350 0 0 {name=l348 lab=VSS}
+T {half-step unit of r5} 4650 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 460 0 0 {name=R54
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 430 0 1 {name=l349 lab=R5_16}
+C {lab_pin.sym} 4720 490 0 1 {name=l350 lab=R5_17}
+C {lab_pin.sym} 4700 460 0 0 {name=l351 lab=VSS}
+T {half-step unit of r5} 4650 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 570 0 0 {name=R55
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 540 0 1 {name=l352 lab=R5_17}
+C {lab_pin.sym} 4720 600 0 1 {name=l353 lab=R5_18}
+C {lab_pin.sym} 4700 570 0 0 {name=l354 lab=VSS}
+T {half-step unit of r5} 4650 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 680 0 0 {name=R56
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 650 0 1 {name=l355 lab=R5_18}
+C {lab_pin.sym} 4720 710 0 1 {name=l356 lab=R5_19}
+C {lab_pin.sym} 4700 680 0 0 {name=l357 lab=VSS}
+T {half-step unit of r5} 4650 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 790 0 0 {name=R57
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4720 760 0 1 {name=l358 lab=R5_19}
+C {lab_pin.sym} 4720 820 0 1 {name=l359 lab=R5_20}
+C {lab_pin.sym} 4700 790 0 0 {name=l360 lab=VSS}
+T {half-step unit of r5} 4650 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 -200 0 0 {name=R58
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 -230 0 1 {name=l361 lab=R5_20}
+C {lab_pin.sym} 4960 -170 0 1 {name=l362 lab=R5_21}
+C {lab_pin.sym} 4940 -200 0 0 {name=l363 lab=VSS}
+T {half-step unit of r5} 4890 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 -90 0 0 {name=R59
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 -120 0 1 {name=l364 lab=R5_21}
+C {lab_pin.sym} 4960 -60 0 1 {name=l365 lab=R5_22}
+C {lab_pin.sym} 4940 -90 0 0 {name=l366 lab=VSS}
+T {half-step unit of r5} 4890 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 20 0 0 {name=R60
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 -10 0 1 {name=l367 lab=R5_22}
+C {lab_pin.sym} 4960 50 0 1 {name=l368 lab=U4}
+C {lab_pin.sym} 4940 20 0 0 {name=l369 lab=VSS}
+T {half-step unit of r5} 4890 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 130 0 0 {name=R61
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 100 0 1 {name=l370 lab=U4}
+C {lab_pin.sym} 4960 160 0 1 {name=l371 lab=U4_1}
+C {lab_pin.sym} 4940 130 0 0 {name=l372 lab=VSS}
+T {half-step unit, 4-step segment} 4890 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 240 0 0 {name=R62
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 210 0 1 {name=l373 lab=U4_1}
+C {lab_pin.sym} 4960 270 0 1 {name=l374 lab=U4_2}
+C {lab_pin.sym} 4940 240 0 0 {name=l375 lab=VSS}
+T {half-step unit, 4-step segment} 4890 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 350 0 0 {name=R63
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 320 0 1 {name=l376 lab=U4_2}
+C {lab_pin.sym} 4960 380 0 1 {name=l377 lab=U4_3}
+C {lab_pin.sym} 4940 350 0 0 {name=l378 lab=VSS}
+T {half-step unit, 4-step segment} 4890 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 460 0 0 {name=R64
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 430 0 1 {name=l379 lab=U4_3}
+C {lab_pin.sym} 4960 490 0 1 {name=l380 lab=U4_4}
+C {lab_pin.sym} 4940 460 0 0 {name=l381 lab=VSS}
+T {half-step unit, 4-step segment} 4890 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 570 0 0 {name=R65
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 540 0 1 {name=l382 lab=U4_4}
+C {lab_pin.sym} 4960 600 0 1 {name=l383 lab=U4_5}
+C {lab_pin.sym} 4940 570 0 0 {name=l384 lab=VSS}
+T {half-step unit, 4-step segment} 4890 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 680 0 0 {name=R66
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 650 0 1 {name=l385 lab=U4_5}
+C {lab_pin.sym} 4960 710 0 1 {name=l386 lab=U4_6}
+C {lab_pin.sym} 4940 680 0 0 {name=l387 lab=VSS}
+T {half-step unit, 4-step segment} 4890 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 790 0 0 {name=R67
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4960 760 0 1 {name=l388 lab=U4_6}
+C {lab_pin.sym} 4960 820 0 1 {name=l389 lab=U4_7}
+C {lab_pin.sym} 4940 790 0 0 {name=l390 lab=VSS}
+T {half-step unit, 4-step segment} 4890 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 -200 0 0 {name=R68
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5200 -230 0 1 {name=l391 lab=U4_7}
+C {lab_pin.sym} 5200 -170 0 1 {name=l392 lab=U2}
+C {lab_pin.sym} 5180 -200 0 0 {name=l393 lab=VSS}
+T {half-step unit, 4-step segment} 5130 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 -90 0 0 {name=R69
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5200 -120 0 1 {name=l394 lab=U2}
+C {lab_pin.sym} 5200 -60 0 1 {name=l395 lab=U2_1}
+C {lab_pin.sym} 5180 -90 0 0 {name=l396 lab=VSS}
+T {half-step unit, 2-step segment} 5130 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 20 0 0 {name=R70
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5200 -10 0 1 {name=l397 lab=U2_1}
+C {lab_pin.sym} 5200 50 0 1 {name=l398 lab=U2_2}
+C {lab_pin.sym} 5180 20 0 0 {name=l399 lab=VSS}
+T {half-step unit, 2-step segment} 5130 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 130 0 0 {name=R71
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5200 100 0 1 {name=l400 lab=U2_2}
+C {lab_pin.sym} 5200 160 0 1 {name=l401 lab=U2_3}
+C {lab_pin.sym} 5180 130 0 0 {name=l402 lab=VSS}
+T {half-step unit, 2-step segment} 5130 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 240 0 0 {name=R72
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5200 210 0 1 {name=l403 lab=U2_3}
+C {lab_pin.sym} 5200 270 0 1 {name=l404 lab=U1}
+C {lab_pin.sym} 5180 240 0 0 {name=l405 lab=VSS}
+T {half-step unit, 2-step segment} 5130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 350 0 0 {name=R73
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5200 320 0 1 {name=l406 lab=U1}
+C {lab_pin.sym} 5200 380 0 1 {name=l407 lab=U1_1}
+C {lab_pin.sym} 5180 350 0 0 {name=l408 lab=VSS}
+T {half-step unit, 1-step segment} 5130 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 460 0 0 {name=R74
+W=0.35
+L=469
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5200 430 0 1 {name=l409 lab=U1_1}
+C {lab_pin.sym} 5200 490 0 1 {name=l410 lab=VSS}
+C {lab_pin.sym} 5180 460 0 0 {name=l411 lab=VSS}
+T {half-step unit, 1-step segment} 5130 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5500 140 0 0 {name=MU2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 5520 110 0 1 {name=l412 lab=U4}
+C {lab_pin.sym} 5480 140 0 0 {name=l413 lab=G2}
+C {lab_pin.sym} 5520 170 0 1 {name=l414 lab=U2}
+C {lab_pin.sym} 5520 140 0 1 {name=l415 lab=VSS}
+T {shorts 4-step segment, ron below 1%} 5430 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5500 290 0 0 {name=MU1
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 5520 260 0 1 {name=l416 lab=U2}
+C {lab_pin.sym} 5480 290 0 0 {name=l417 lab=G1}
+C {lab_pin.sym} 5520 320 0 1 {name=l418 lab=U1}
+C {lab_pin.sym} 5520 290 0 1 {name=l419 lab=VSS}
+T {shorts 2-step segment, ron below 1%} 5430 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5500 440 0 0 {name=MU0
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 5520 410 0 1 {name=l420 lab=U1}
+C {lab_pin.sym} 5480 440 0 0 {name=l421 lab=G0}
+C {lab_pin.sym} 5520 470 0 1 {name=l422 lab=VSS}
+C {lab_pin.sym} 5520 440 0 1 {name=l423 lab=VSS}
+T {shorts 1-step segment, ron below 1%} 5430 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4440 -460 0 0 {name=MQ
+W=1.5
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 4460 -490 0 1 {name=l290 lab=QS}
+C {lab_pin.sym} 4420 -460 0 0 {name=l291 lab=VSS}
+C {lab_pin.sym} 4460 -430 0 1 {name=l292 lab=VB}
+C {lab_pin.sym} 4460 -460 0 1 {name=l293 lab=QS}
+T {gate at vss, passes r4 current} 4370 -420 0 0 0.2 0.2 {}
+C {capa.sym} 3100 140 0 0 {name=Cw6
+m=1
+value=3f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3100 110 0 1 {name=l294 lab=QS}
+C {lab_pin.sym} 3100 170 0 1 {name=l295 lab=VSS}
+T {estimated wire load} 3030 180 0 0 0.2 0.2 {}
