@@ -933,7 +933,7 @@ C {lab_pin.sym} 2600 -200 0 0 {name=l225 lab=VB}
 C {lab_pin.sym} 2640 -170 0 1 {name=l226 lab=VSS}
 C {lab_pin.sym} 2640 -200 0 1 {name=l227 lab=VSS}
 T {four vb units, 100 na} 2550 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -200 0 0 {name=CM model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -200 0 0 {name=CM model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -230 0 1 {name=l228 lab=Y}
 C {lab_pin.sym} 2900 -170 0 1 {name=l229 lab=CMZ}
 T {miller capacitor splits y and vb} 2830 -160 0 0 0.2 0.2 {}
@@ -1550,7 +1550,7 @@ C {lab_pin.sym} 4460 -490 0 1 {name=l290 lab=QS}
 C {lab_pin.sym} 4420 -460 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 4460 -430 0 1 {name=l292 lab=VB}
 C {lab_pin.sym} 4460 -460 0 1 {name=l293 lab=QS}
-T {gate at vss, passes r4 current} 4370 -420 0 0 0.2 0.2 {}
+T {inversion level sets the temperature coefficient} 4370 -420 0 0 0.2 0.2 {}
 C {capa.sym} 3100 140 0 0 {name=Cw6
 m=1
 value=3f
