@@ -5,12 +5,19 @@ Bias generator (mirdo_bias)
 regulator, and ``PB``, the gate voltage of every PMOS pull-up. It follows the
 self-biased generator of "A 530nA quiescent current low-dropout regulator with
 embedded reference for wake-up receivers" (Gao, Jiang, Li, Wang), Appendix A,
-Eq. A1. The reference device M29, a 5 V NMOS in saturation, holds its
-gate-source voltage ``VB`` across the resistor R4, so the reference current
-is ``VB``/R4. ``VB`` falls with temperature and R4 (res_high_po) rises, so
-the bias current falls by 2.3e-3 /K, and the amplifier's tail, a VB mirror,
-inherits that coefficient.
-The cell draws 261 nA at tt, 3.3 V, 27 C, 15 nA of it in the start-up's
+Eq. A1, with a second, PMOS-referenced term added to the reference current:
+
+    I = VB / R4 + VSG(MQ) / R5
+
+M29, a 5 V NMOS, holds its gate-source voltage ``VB`` across R4, and MQ, a
+5 V PMOS with its gate at ``VSS``, holds its source-gate voltage across R5.
+At the skewed corners the two thresholds move in opposite directions, so the
+sum varies less from corner to corner than either term. Both resistors are
+res_high_po and are trimmed by the same gates. The bias current falls by
+2.15e-3 /K at tt and by 2.10e-3 /K to 2.20e-3 /K at the other corners, and the
+amplifier's tail, a VB mirror, inherits that coefficient.
+
+The cell draws 260 nA at tt, 3.3 V, 27 C, 14.8 nA of it in the start-up's
 current sense, and it runs from a 1.9 V input at every corner because no
 branch stacks an NMOS gate-source voltage on a PMOS source-gate voltage
 (design review of the mirdo plan, finding DR-7).
@@ -32,22 +39,25 @@ Ports
      -
    * - ``G0``
      - input
-     - high (input level) shorts the 1-step R4 segment
+     - high (input level) shorts the 1-step segments of R4 and R5
    * - ``G1``
      - input
-     - high shorts the 2-step R4 segment
+     - high shorts the 2-step segments of R4 and R5
    * - ``G2``
      - input
-     - high shorts the 4-step R4 segment
+     - high shorts the 4-step segments of R4 and R5
    * - ``VB``
      - output
      - gate voltage of M29, the NMOS reference device
    * - ``PB``
      - output
      - gate voltage of the PMOS diode MP1, source at ``VIN``
+   * - ``XN``
+     - output
+     - start-up kick, low while the cell is being started
 
 ``mirdo_core`` drives ``G0`` from ``tvb0_n``, ``G1`` from ``tvb1_n`` and
-``G2`` from ``tvb2``, so pin code 000 gives the nominal R4.
+``G2`` from ``tvb2``, so pin code 000 gives the nominal R4 and R5.
 
 Bias units
 ----------
@@ -81,66 +91,120 @@ Three branches run from ``VIN`` to ``VSS``.
 
 - MP1A and MP1B, a PMOS diode of two PB units, are fed by the NMOS stack
   M30A to M30J, whose gates are node ``Y``. The diode sets ``PB``.
-- MP2A to MP2E, five PB units, feed R4, whose top is ``VB``.
+- MP2A to MP2E, five PB units, feed node ``QS``. R5 runs from ``QS`` to
+  ``VSS``, and MQ, its gate at ``VSS`` and its body at ``QS``, passes the rest
+  of the current into ``VB``, the top of R4.
 - MP3A to MP3E, five PB units, feed node ``Y`` against M29A to M29D, four VB
   units with their gates at ``VB``.
 
-If M29 sinks more than the mirror delivers, ``Y`` falls, M30 conducts less and
-every PMOS current drops, which lowers ``VB``. The loop settles where M29
-carries the current that R4 takes at ``VB``, which is Eq. A1. The highest node
-is ``Y``, one gate-source voltage of the M30 stack above ground (1.53 V at fs,
--40 C), which leaves MP3 0.37 V at a 1.9 V input. The VB unit stays within
-1.2% of its 1.9 V value down to a 1.7 V input at ss, sf and fs, -40 C.
+MQ carries the current of R4, so ``QS`` sits one source-gate voltage of MQ
+above ground. If M29 sinks more than the mirror delivers, ``Y`` falls, M30
+conducts less and every PMOS current drops, which lowers ``VB``. The loop
+settles where M29 carries the current of MP2, the sum of the currents in R4
+and R5. At tt, 3.3 V, 27 C, R4 takes 30.5 nA at ``VB`` = 0.818 V and R5
+73.2 nA at ``QS`` = 1.061 V, so the PMOS term is 0.71 of the reference
+current.
+
+The PMOS term's share sets how the bias current moves between the skewed
+corners, where res_high_po reads 13.8% high and the two thresholds move
+apart. A larger share raises sf and lowers fs by about as much (see the
+attempts on the untrimmed output at sf). MQ's inversion level sets the
+temperature coefficient. W = 1.5 um, L = 10 um gives -2.15e-3 /K at tt, which
+centres the regulator's output curve after trim. The coefficient was
+-2.3e-3 /K with R4 alone, and an MQ in weaker inversion makes it steeper.
+
+.. list-table:: VB unit at 3.3 V, relative to tt at the same temperature, operating points, from the schematic
+   :header-rows: 1
+
+   * - Corner
+     - 27 C
+     - -40 C
+     - Coefficient, -40 C to 85 C
+   * - tt
+     - 1 (25.05 nA)
+     - 1 (28.61 nA)
+     - -2.15e-3 /K
+   * - ss
+     - 0.937
+     - 0.934
+     - -2.10e-3 /K
+   * - sf
+     - 0.903
+     - 0.903
+     - -2.16e-3 /K
+   * - fs
+     - 0.841
+     - 0.843
+     - -2.19e-3 /K
+   * - ff
+     - 1.099
+     - 1.103
+     - -2.20e-3 /K
+
+With R4 alone the same ratios were 0.934 (ss), 0.805 (sf), 0.934 (fs) and
+1.103 (ff) at 27 C, with coefficients from -2.18e-3 /K (fs) to -2.53e-3 /K
+(sf) (see the failure note on the bias current low at sf).
+
+``QS`` is highest at sf, -40 C (1.237 V), which leaves MP2 0.66 V at a 1.9 V
+input. MQ's source-drain voltage is lowest at fs, 85 C (0.110 V), where taking
+another 50 mV from it raises the VB unit by 1.3%. The highest node is ``Y``, one gate-source voltage of the
+M30 stack above ground (1.52 V at ss, -40 C), which leaves MP3 0.38 V at a
+1.9 V input. The VB unit stays within 1.1% of its 1.9 V value down to a 1.7 V
+input at ss, sf and fs, -40 C.
 
 The loop has a positive path as well. The mirror into ``Y`` follows the
 current that ``Y`` controls, so at frequencies above the ``VB`` pole (R4 of
-7.8 MOhm against the gates on ``VB``) node ``Y`` sees positive feedback. In a
+26.8 MOhm against the gates on ``VB``) node ``Y`` sees positive feedback. In a
 first cut a capacitor at ``Y`` alone needed about 100 pF. Instead CM (2.1 pF)
 is a Miller capacitor from ``Y`` to ``VB`` that splits the two poles, and RZ
 (1.5 MOhm) in its path puts a zero at 51 kHz and separates ``Y`` from ``VB``
 at high frequency. The long M30 stack runs in strong inversion (gm/Id of
 3.1 /V at 40 nA against 16.3 /V for M29), which keeps the positive path
-small.
+small. R4 is 3.4 times its value with the NMOS term alone, which raises the
+loop's low-frequency gain by about 6 dB.
 
-R4 trim
--------
+Trim of R4 and R5
+-----------------
 
-R4 is 37 half-step units in series: a base of 23 at ``VB`` and segments of 8,
-4 and 2 units at the grounded end, each shorted by a 5 V NMOS with its source
-towards ``VSS``. Code 000 leaves the base and the 4-step segment, 31 units or
-7.8 MOhm. A step is 2/31 of R4, 6.45%, and the codes span -25.8% to +19.4%.
-The highest source of a closed switch is 0.20 V (MT2 at code 111), so every
-switch has at least 1.7 V of gate drive. Its on-resistance there is 4.5 kOhm
-at fs, -40 C, 1.9 V, 0.9% of a step.
+R4 and R5 are each 37 half-step units in series: a base of 23 at the top and
+segments of 8, 4 and 2 units at the grounded end, each shorted by a 5 V NMOS
+with its source towards ``VSS``. MT0 to MT2 short the segments of R4 and MU0
+to MU2 those of R5, with the same gates. Code 000 leaves the base and the
+4-step segment, 31 units, 26.8 MOhm for R4 and 14.5 MOhm for R5. A step is
+2/31 of each, 6.45%, and the codes span -25.8% to +19.4%. Both terms scale
+together, so the trim moves the bias current as it did with R4 alone. The
+highest source of a closed switch is 0.26 V (MU2 at code 111, sf, -40 C), so
+every switch has at least 1.6 V of gate drive. Its on-resistance there is
+5.0 kOhm at fs, -40 C, 1.9 V, 0.5% of an R5 step.
 
 .. list-table:: VB unit against code at tt, 3.3 V, 27 C, from the schematic
    :header-rows: 1
 
    * - Code
      - Step
-     - R4 / nominal
+     - R4, R5 / nominal
      - VB
      - VB unit
    * - 100
      - -4
      - 0.742
      - 0.838 V
-     - 34.52 nA (+37.8%)
+     - 34.45 nA (+37.5%)
    * - 101
      - -3
      - 0.806
-     - 0.833 V
-     - 31.59 nA (+26.1%)
+     - 0.832 V
+     - 31.51 nA (+25.8%)
    * - 110
      - -2
      - 0.871
      - 0.827 V
-     - 29.07 nA (+16.1%)
+     - 29.03 nA (+15.9%)
    * - 111
      - -1
      - 0.935
      - 0.822 V
-     - 26.92 nA (+7.5%)
+     - 26.90 nA (+7.4%)
    * - 000
      - 0
      - 1
@@ -149,21 +213,22 @@ at fs, -40 C, 1.9 V, 0.9% of a step.
    * - 001
      - +1
      - 1.065
-     - 0.814 V
-     - 23.42 nA (-6.5%)
+     - 0.813 V
+     - 23.43 nA (-6.4%)
    * - 010
      - +2
      - 1.129
      - 0.810 V
-     - 22.00 nA (-12.2%)
+     - 22.01 nA (-12.1%)
    * - 011
      - +3
      - 1.194
      - 0.806 V
-     - 20.72 nA (-17.3%)
+     - 20.75 nA (-17.2%)
 
-The percentage steps at fs, -40 C, 1.9 V and at ff, 85 C, 3.7 V agree with
-these within 1.4 points.
+The percentage steps at fs, -40 C, 1.9 V, at sf, -40 C, 1.9 V and at ff,
+85 C, 3.7 V agree with these within 1.0 points. With R4 alone they were
++37.8% to -17.3%.
 
 Start-up
 --------
@@ -171,11 +236,12 @@ Start-up
 With no current, ``PB`` sits at ``VIN``, ``VB`` at 0 V and ``Y`` near 0 V. The
 start-up device MS, a long PMOS from ``VIN`` to ``Y``, pushes ``Y`` up whenever
 its gate ``XN`` is low. This charges CM towards its operating voltage, M30
-turns on and the mirrors start. MRA and MRB, two PB units, pull ``XN`` to
-``VIN`` once the cell carries current, and MS then leaks 1.3 fA (ff, 85 C,
-3.7 V). A kick into ``PB`` instead, or a strong kick with a fast release and
-no RZ, let the cell fall back to zero (see the failure note on the bias
-start-up falling back to zero).
+turns on and the mirrors start. ``VB`` rises once MP2 has lifted ``QS`` past
+MQ's threshold. MRA and MRB, two PB units, pull ``XN`` to ``VIN`` once the
+cell carries current, and MS then leaks 1.3 fA (ff, 85 C, 3.7 V). A kick into
+``PB`` instead, or a strong kick with a fast release and no RZ, let the cell
+fall back to zero (see the failure note on the bias start-up falling back to
+zero).
 
 Two things pull ``XN`` low:
 
@@ -183,26 +249,28 @@ Two things pull ``XN`` low:
 - At any other time, the current sense at node ``S`` does. MR1, a half PB
   unit, pulls ``S`` up against MD, a short NMOS on ``VB`` (W = 10 um,
   L = 1 um). While the cell runs, MD can sink microamperes and ``S`` stays a
-  few millivolts above ``VSS``. When the cell's current falls below about half its
-  nominal value, ``VB`` has dropped far enough that MR1 wins, ``S`` rises and
-  MXD pulls ``XN`` to ground until the cell is back. A sense that fires near
-  the nominal current re-kicked the cell after every undershoot (see the
-  failure note on the bias restart that fired near the cell's own current).
+  few millivolts above ``VSS``. When the cell's current falls below about
+  half its nominal value, ``VB`` has dropped far enough that MR1 wins, ``S``
+  rises and MXD pulls ``XN`` to ground until the cell is back. A sense that
+  fires near the nominal current re-kicked the cell after every undershoot
+  (see the failure note on the bias restart that fired near the cell's own
+  current).
 
 The running cell therefore restarts after a collapse whatever the input did
-before. The sense costs MR1's current, 15.4 nA at tt, 3.3 V, 27 C, the
+before. The sense costs MR1's current, 14.8 nA at tt, 3.3 V, 27 C, the
 start-up's only static current. It needs some current in the PB units to
-fire: after an input dip to 0 V or 0.5 V at 1.9 V and -40 C to -20 C the cell
-can sit at picoamperes, and at sf, -40 C it restarts only 0.42 ms to 0.78 ms
-after the input's return (see the failure note on the slow restart after a
-deep input dip). Dips that end at 1.0 V or above restart within 50 us at every
-corner and temperature.
+fire. After an input dip to 0 V or 0.5 V at 1.9 V and -40 C to -20 C the
+cell can sit at picoamperes. A dip to 0.5 V takes 0.10 ms to 0.44 ms to
+recover at tt, ss and ff, and at sf, -40 C the cell restarts only 0.74 ms
+(dip to 0 V) and 2.2 ms (dip to 0.5 V) after the input's return (see the failure
+notes on the slow restart after a deep input dip and on the slower restart
+with the hybrid bias current). Dips that end at 1.0 V or above restart
+within 54 us at every corner and temperature, from 1.9 V and from 3.7 V.
 
-A step from 1.9 V to 3.7 V in 1 us lifts the VB unit to nearly twice its
-value, and it is back within 0.2% after 14 us to 31 us (tt, 27 C; ss, 85 C;
-ff, -40 C). The same step in 10 us lifts it by 9% to 16%, back within 0.2%
-after 17 us to 35 us. These line steps were run on the cell before the
-current sense was added, which draws no current while ``S`` is low.
+A step from 1.9 V to 3.7 V in 1 us lifts the VB unit by 76% to 95%, and it is
+back within 0.2% after 10 us to 32 us (tt, 27 C; ss, 85 C; ff, -40 C). The
+same step in 10 us lifts it by 10% to 18%, back within 0.2% after 14 us to
+38 us.
 
 Devices
 -------
@@ -222,18 +290,28 @@ Devices
    * - M30A to M30J
      - nfet_g5v0d10v5
      - 0.5 / 20 um, ten in series
-     - low gm/Id for the gain margin, while ``Y`` stays 0.37 V below a 1.9 V
+     - low gm/Id for the gain margin, while ``Y`` stays 0.38 V below a 1.9 V
        input
    * - MP2A to MP2E
      - pfet_g5v0d10v5
      - 1 / 10 um
-     - five PB units, about 100 nA into R4
-   * - R1 to R37
+     - five PB units, about 100 nA into R4 and R5
+   * - MQ
+     - pfet_g5v0d10v5
+     - 1.5 / 10 um
+     - inversion level sets the bias current's temperature coefficient;
+       L = 6 um and W = 3 um to 4 um gave -2.3e-3 /K, W = 0.5 um -2.0e-3 /K
+   * - R1 to R37 (R4)
      - res_high_po
-     - 0.35 / 252 um
-     - half-step unit, 252 kOhm; 31 units set the VB unit to 25.0 nA at tt,
-       27 C
-   * - MT0, MT1, MT2
+     - 0.35 / 869 um
+     - half-step unit, 866 kOhm; with R5 the 31 units set the VB unit to
+       25.05 nA at tt, 27 C
+   * - R38 to R74 (R5)
+     - res_high_po
+     - 0.35 / 469 um
+     - half-step unit, 467 kOhm; the length ratio to R4 sets the PMOS term's
+       share
+   * - MT0, MT1, MT2, MU0, MU1, MU2
      - nfet_g5v0d10v5
      - 2 / 1 um
      - on-resistance under 1% of a step at 1.9 V
@@ -248,11 +326,12 @@ Devices
    * - CM
      - cap_mim_m3_1
      - 32 / 32 um, 2.1 pF
-     - phase margin at the slowest corner (sf, 85 C)
+     - phase margin at the slowest corner (sf, 85 C); 2.6 pF gave 5 degrees
+       and 1 dB more but slowed the regulator's start-up at sf, 85 C by 13 us
    * - RZ
      - res_high_po
      - 0.35 / 1500 um, 1.5 MOhm
-     - zero at 51 kHz, gain margin above 12 dB
+     - zero at 51 kHz, gain margin
    * - CS
      - cap_mim_m3_1
      - 7 / 7 um, 0.10 pF
@@ -282,8 +361,10 @@ Devices
      - 1 / 2 um
      - pulls ``XN`` down against MRA and MRB while ``S`` is high
 
-Cw1 to Cw5 are estimated wire loads of 5 fF on ``VB``, 5 fF on ``PB``, 3 fF on
-``Y``, 2 fF on ``XN`` and 2 fF on ``S``. Matched units are separate instances.
+Cw1 to Cw6 are estimated wire loads of 5 fF on ``VB``, 5 fF on ``PB``, 3 fF on
+``Y``, 2 fF on ``XN``, 2 fF on ``S`` and 3 fF on ``QS``. Matched units are
+separate instances. R4 and R5 hold 49.5 mm of 0.35 um poly between them,
+against 9.3 mm for R4 alone.
 
 Results
 -------
@@ -313,27 +394,27 @@ cell that does not start (VB unit under 5 nA at the end) prints no
      - 0.818 V
      - 25.05 nA
      - 21.24 nA
-     - 261 nA
+     - 260 nA
    * - ss, 1.9 V, -40 C
      - 0.938 V
-     - 26.66 nA
-     - 22.98 nA
-     - 282 nA
-   * - sf, 1.9 V, -40 C
-     - 0.847 V
-     - 23.40 nA
-     - 19.99 nA
-     - 248 nA
-   * - fs, 1.9 V, -40 C
-     - 0.967 V
-     - 26.59 nA
-     - 22.95 nA
+     - 26.61 nA
+     - 22.93 nA
      - 280 nA
+   * - sf, 1.9 V, -40 C
+     - 0.851 V
+     - 25.78 nA
+     - 22.02 nA
+     - 271 nA
+   * - fs, 1.9 V, -40 C
+     - 0.962 V
+     - 24.03 nA
+     - 20.75 nA
+     - 253 nA
    * - ff, 3.7 V, 85 C
-     - 0.706 V
-     - 23.79 nA
-     - 20.01 nA
-     - 246 nA
+     - 0.707 V
+     - 23.99 nA
+     - 20.18 nA
+     - 248 nA
 
 .. list-table:: Bias at 1.9 V, 85 C, from the schematic
    :header-rows: 1
@@ -345,38 +426,38 @@ cell that does not start (VB unit under 5 nA at the end) prints no
      - Cell current
    * - tt
      - 0.729 V
-     - 21.53 nA
-     - 18.23 nA
-     - 226 nA
+     - 21.80 nA
+     - 18.46 nA
+     - 228 nA
    * - ss
-     - 0.754 V
-     - 20.18 nA
-     - 17.14 nA
-     - 212 nA
+     - 0.755 V
+     - 20.48 nA
+     - 17.39 nA
+     - 214 nA
    * - ff
-     - 0.706 V
-     - 23.68 nA
-     - 20.00 nA
-     - 248 nA
+     - 0.707 V
+     - 23.91 nA
+     - 20.19 nA
+     - 249 nA
    * - sf
-     - 0.655 V
-     - 17.06 nA
-     - 14.36 nA
-     - 179 nA
+     - 0.665 V
+     - 19.68 nA
+     - 16.58 nA
+     - 206 nA
    * - fs
-     - 0.782 V
-     - 20.26 nA
-     - 17.22 nA
-     - 212 nA
+     - 0.774 V
+     - 18.28 nA
+     - 15.54 nA
+     - 191 nA
 
-Over all points of the start-up row the VB unit runs from 17.06 nA (sf,
-85 C, 1.9 V) to 31.87 nA (ff, -40 C, 3.7 V). From 1.9 V to 3.7 V it changes by
-0.6% at most.
+Over all points of the start-up row the VB unit runs from 18.28 nA (fs,
+85 C, 1.9 V) to 31.58 nA (ff, -40 C, 3.7 V), against 17.06 nA to 31.87 nA
+with R4 alone. From 1.9 V to 3.7 V it changes by 0.5% at most.
 
-At tt, 3.3 V the VB unit is 28.78, 27.42, 26.02, 25.05, 23.70 and 21.62 nA at
+At tt, 3.3 V the VB unit is 28.61, 27.30, 25.96, 25.05, 23.79 and 21.87 nA at
 -40, -15, 10, 27, 50 and 85 C, nearly linear, so its temperature coefficient
-is -2.3e-3 /K of the 27 C value over -40 C to 85 C. ``VB`` falls by
-1.48 mV/K and the PB unit by 2.4e-3 /K.
+is -2.15e-3 /K of the 27 C value over -40 C to 85 C. ``VB`` falls by
+1.47 mV/K and the PB unit by 2.26e-3 /K.
 
 .. list-table:: settle_us of the start-up row, from the schematic
    :header-rows: 1
@@ -386,37 +467,39 @@ is -2.3e-3 /K of the 27 C value over -40 C to 85 C. ``VB`` falls by
      - 85 C, 10 us ramp
      - 1 ms ramp, both temperatures
    * - tt, 3.3 V
-     - 21.6 us
-     - 26.8 us
+     - 19.4 us
+     - 42.5 us
      - 0
    * - ss, 1.9 V
-     - 30.5 us
-     - 40.1 us
+     - 26.6 us
+     - 43.4 us
      - 0
    * - ff, 3.7 V
-     - 14.7 us
-     - 20.4 us
+     - 14.3 us
+     - 36.3 us
      - 0
    * - sf, 1.9 V
-     - 33.6 us
-     - 38.6 us
+     - 21.4 us
+     - 54.7 us
      - 0
    * - fs, 1.9 V
-     - 18.7 us
-     - 40.9 us
+     - 24.1 us
+     - 37.8 us
      - 0
 
 The specification's limit is 100 us. On the 1 ms ramps the VB unit is within
-2% of its final value from about half the ramp on. The cell also starts at
-every corner and both temperatures with ramps of 1 us, 100 us and 10 ms
-(settle_us at most 46.9 us), with ``VIN`` at 1.9 V and at 3.7 V (at most
-54.7 us, sf, 85 C, 3.7 V), and with trim codes 100 and 011 (at most 43.7 us).
+2% of its final value once the input has passed about 1.7 V. The cell also
+starts at every corner and both temperatures with ramps of 1 us, 100 us and
+10 ms (settle_us at most 56.9 us, sf, 85 C, 1 us), with ``VIN`` at 1.9 V and
+at 3.7 V (at most 61.1 us, sf, 85 C, 3.7 V), and with trim codes 100 and 011
+(at most 56.1 us, sf, 85 C, code 011).
 
 In the regulator, the bench ``bias_restart`` (10 uA) steps the input from
 0 V to the corner's supply in 100 ns, dips it to 1.0 V for 50 us, and changes
 ``TRIM_VB`` from 000 to 011 and then to 100 through 10 kohm. The worst
 settling of VOUT over -40 C, -20 C and 85 C is listed below, measured from
-each event (from the start of the input's return for the dip).
+each event (from the start of the input's return for the dip). Every worst
+case is at 85 C.
 
 .. list-table:: bias_restart at each corner, worst of -40 C, -20 C and 85 C, from the schematic
    :header-rows: 1
@@ -428,106 +511,113 @@ each event (from the start of the input's return for the dip).
      - Code 100
      - Highest VOUT
    * - tt, 3.3 V
-     - 45.1 us
-     - 33.5 us
-     - 19.7 us
-     - 22.6 us
-     - 3.37 V (step)
+     - 47.1 us
+     - 31.6 us
+     - 23.3 us
+     - 24.6 us
+     - 1.72 V (dip, -20 C)
    * - ss, 1.9 V
-     - 92.2 us
-     - 48.1 us
-     - 23.7 us
-     - 28.4 us
-     - 1.87 V (dip)
+     - 63.7 us
+     - 44.0 us
+     - 28.3 us
+     - 30.4 us
+     - 1.71 V (code 100)
    * - ff, 3.7 V
-     - 37.2 us
-     - 24.1 us
-     - 16.2 us
-     - 18.5 us
-     - 3.74 V (step)
-   * - sf, 1.9 V
-     - 52.6 us
-     - 46.8 us
+     - 38.4 us
      - 24.2 us
-     - 28.2 us
-     - 1.83 V (dip)
-   * - fs, 1.9 V
-     - 83.7 us
-     - 47.8 us
-     - 22.4 us
+     - 19.0 us
+     - 20.3 us
+     - 1.86 V (dip)
+   * - sf, 1.9 V
+     - 70.2 us
+     - 51.5 us
      - 27.1 us
-     - 1.89 V (dip)
+     - 29.9 us
+     - 1.87 V (dip)
+   * - fs, 1.9 V
+     - 57.6 us
+     - 45.1 us
+     - 28.0 us
+     - 29.6 us
+     - 1.65 V (code 100)
 
-The step's settling at ss and fs, 85 C is the regulator's own start-up: the
-bias generator before the current sense gave 93.5 us and 83.8 us there. The
-output peaks above 1.95 V at tt and ff are described in the failure note on
-the output peak on a fast power-up and on the return from a dip.
+The step's settling is the regulator's own start-up, and the bias generator
+is slowest at sf, 85 C. The limits are 100 us and 1.95 V.
 
 Loop stability
 --------------
 
-.. list-table:: Return ratio at the gates of M30, code 000, from the schematic, before and after the current sense
+.. list-table:: Return ratio at the gates of M30, from the schematic, code 000 / code 011
    :header-rows: 1
 
    * - Corner
-     - Crossover
+     - Crossover, code 000
      - Phase margin
      - Gain margin
    * - tt, 3.3 V, 27 C
-     - 21.1 kHz
-     - 77.7 / 77.3 deg
-     - 13.6 / 13.3 dB
+     - 19.8 kHz
+     - 68.2 / 62.4 deg
+     - 11.1 / 10.1 dB
    * - tt, 3.3 V, -40 C
-     - 29.3 kHz
-     - 85.9 / 85.5 deg
-     - 12.9 / 12.7 dB
+     - 26.8 kHz
+     - 76.0 / 70.3 deg
+     - 11.4 / 11.3 dB
    * - tt, 3.3 V, 85 C
-     - 16.3 kHz
-     - 72.0 / 71.6 deg
-     - 12.3 / 12.2 dB
+     - 15.6 kHz
+     - 62.7 / 56.5 deg
+     - 9.8 / 8.5 dB
    * - ss, 1.9 V, -40 C
-     - 23.7 kHz
-     - 88.4 / 88.1 deg
-     - 12.7 / 12.5 dB
+     - 21.7 kHz
+     - 78.3 / 72.9 deg
+     - 11.4 / 11.6 dB
    * - ss, 1.9 V, 85 C
-     - 13.3 kHz
-     - 74.6 / 74.3 deg
-     - 13.0 / 12.8 dB
-   * - sf, 1.9 V, -40 C
-     - 23.2 kHz
-     - 86.4 / 86.0 deg
-     - 12.4 / 12.1 dB
-   * - sf, 1.9 V, 85 C
      - 12.6 kHz
-     - 70.9 / 70.6 deg
-     - 11.5 / 11.4 dB
+     - 65.0 / 59.0 deg
+     - 10.5 / 9.3 dB
+   * - sf, 1.9 V, -40 C
+     - 22.4 kHz
+     - 78.0 / 72.2 deg
+     - 10.8 / 11.0 dB
+   * - sf, 1.9 V, 85 C
+     - 12.9 kHz
+     - 63.5 / 57.1 deg
+     - 9.9 / 8.6 dB
    * - fs, 1.9 V, -40 C
-     - 25.3 kHz
-     - 90.0 / 89.6 deg
-     - 12.0 / 11.8 dB
+     - 21.9 kHz
+     - 77.3 / 71.4 deg
+     - 11.0 / 11.1 dB
    * - fs, 1.9 V, 85 C
-     - 14.1 kHz
-     - 74.9 / 74.6 deg
-     - 12.8 / 12.6 dB
+     - 12.6 kHz
+     - 62.6 / 56.1 deg
+     - 9.7 / 8.4 dB
    * - ff, 3.7 V, -40 C
-     - 36.3 kHz
-     - 82.9 / 82.5 deg
-     - 13.0 / 12.8 dB
+     - 33.5 kHz
+     - 73.5 / 67.9 deg
+     - 11.3 / 11.0 dB
    * - ff, 3.7 V, 85 C
-     - 20.2 kHz
-     - 69.6 / 69.2 deg
-     - 11.7 / 11.5 dB
+     - 19.3 kHz
+     - 60.8 / 54.6 deg
+     - 9.3 / 7.9 dB
 
-The current sense loads ``PB`` with MR1 and ``VB`` with MD, which costs at
-most 0.4 degrees and 0.25 dB and leaves every crossover within 0.1 kHz. At
-trim code 011, the lowest bias current, the worst points are ff, 85 C,
-3.7 V (64.9 / 64.4 degrees) and sf, 85 C, 1.9 V (9.75 / 9.62 dB). A 100 mV
-input step in 10 ns after settling moved the VB unit by 1.2 nA to 2.6 nA for
-2 us to 6 us, with no ringing (tt, 27 C; sf and ss, 85 C; ff and fs, -40 C),
-on the cell before the current sense, which stays off while the cell runs.
-The start-up transients above are the large steps. Eight mismatch samples at
-tt, 27 C, 10 us ramp, gave VB units of 23.10 nA to 26.98 nA and settle_us of
-25.3 us to 28.8 us.
+Code 011 is the lowest bias current. Against the cell with R4 alone the
+hybrid has 7 to 12 degrees less phase margin and 1 to 3 dB less gain margin
+at code 000, from the larger R4 and the distributed capacitance of the
+longer resistors.
+Eight mismatch samples at tt, 27 C, 10 us ramp, gave VB units of 22.72 nA to
+28.03 nA and settle_us of 21.1 us to 25.5 us (23.10 nA to 26.98 nA with R4
+alone). MQ's threshold adds to the spread, which the R4 and R5 trim takes
+out.
+
+In the regulator, from the schematic: the untrimmed output at 27 C, 3.3 V
+(trim bench) is 1.6066 V at tt, 1.6075 V at ss, 1.5724 V at sf, 1.5629 V at
+fs and 1.6158 V at ff, against 1.540 V at sf with R4 alone. After trim the
+drift is 69.7 ppm/C (tt), 71.5 ppm/C (ss), 77.7 ppm/C (sf), 74.5 ppm/C (fs)
+and 70.6 ppm/C (ff). The 20 mismatch samples drift 70.1 ppm/C to
+103.5 ppm/C at sf and 71.6 ppm/C to 99.4 ppm/C at tt (limit 150 ppm/C), with
+outputs from 1.5766 V to 1.6051 V at sf. The
+function bench at sf (1.9 V, -40 C) gives 1.5629 V with no load and 1.5587 V
+at 100 uA, and at fs 1.5502 V and 1.5458 V. The quiescent current at tt is
+2.664 uA.
 
 Runs
 ----
@@ -535,27 +625,30 @@ Runs
 The bench figures come from these commands in the project's root, on the
 schematic netlist from ``make build/xschem/mirdo_bias.spice``::
 
-    signoff sim signoff/mirdo.toml bias_startup -j 2
+    signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs
     signoff sim signoff/mirdo.toml bias_startup --corner tt --at temp=27 --at tramp=1e-5
-    signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs --at temp=85 --at vdd=1.9 --at tramp=1e-5 -j 2
-    signoff sim signoff/mirdo.toml bias_startup --corner tt --at temp=-40,-15,10,27,50,85 --at tramp=1e-5 -j 2
-    signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs --at temp=-40,85 --at tramp=1e-6,1e-4,1e-2 -j 2
-    signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs --at temp=-40,85 --at tramp=1e-5 --at vdd=1.9,3.7 -j 2
-    signoff sim signoff/mirdo.toml bias_startup --corner ss,sf,fs --at temp=-40 --at vdd=1.5,1.6,1.7,1.8 --at tramp=1e-5 -j 2
-    signoff sim signoff/mirdo.toml bias_restart -j 2
+    signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs --at temp=85 --at vdd=1.9 --at tramp=1e-5
+    signoff sim signoff/mirdo.toml bias_startup --corner tt --at temp=-40,-15,10,27,50,85 --at tramp=1e-5
+    signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs --at temp=-40,85 --at tramp=1e-6,1e-4,1e-2
+    signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs --at temp=-40,85 --at tramp=1e-5 --at vdd=1.9,3.7
+    signoff sim signoff/mirdo.toml bias_startup --corner ss,sf,fs --at temp=-40 --at vdd=1.5,1.6,1.7,1.8,1.9 --at tramp=1e-5
+    signoff sim signoff/mirdo.toml bias_startup --corner tt --at temp=27 --at tramp=1e-5 --samples 8
+    signoff sim signoff/mirdo.toml bias_restart --corner tt,ss,ff,sf,fs
+    signoff sim signoff/mirdo.toml trim --corner tt,ss,ff,sf,fs --samples 0
+    signoff sim signoff/mirdo.toml trim --corner sf --samples 20 -j 2
+    signoff sim signoff/mirdo.toml trim --corner tt --samples 20 -j 2
+    signoff sim signoff/mirdo.toml function --corner sf,fs
+    signoff sim signoff/mirdo.toml quiescent --corner tt
 
-The trim-code table, the return ratios, the input steps, the input dips and
-the leakage of MS come from scratch testbenches on the same netlist, not kept
-in the project, run with ngspice 45 in batch mode with signoff's start-up
-lines and the kit's corner models. They load the cell as ``bias_startup``
-does. The trim codes are operating points with ideal gate levels, checked
-against the transient at code 000 (25.047 nA against 25.045 nA). The return
-ratios before and after the current sense were run on the same bench: a
-power-up transient whose end point is given to the operating point as
-nodesets, then an AC run with the loop broken at the gates of M30 by a 1 GH
-inductor from ``Y`` and a 1 F capacitor from the test source. The dips step
-the input from 0 V to 1.9 V or 3.7 V in 100 ns and drop it to 0 V, 0.5 V,
-1.0 V, 1.3 V, 1.5 V or 1.7 V for 50 us with 10 us edges, at every corner and
-at -40 C, -20 C and 85 C. The trim-code start-ups and the mismatch samples
-are the ``bias_startup`` decks that signoff wrote, with the trim gate ties
-changed or with ``MC_MM_SWITCH=1`` and seeds 1 to 8.
+The corner ratios, the trim-code table, the node voltages, the branch
+currents, the return ratios, the input steps, the input dips, the trim-code
+start-ups and the leakage of MS come from scratch testbenches on the same
+netlist, not kept in the project, run with ngspice 45 in batch mode with
+signoff's start-up lines and the kit's corner models. They load the cell as
+``bias_startup`` does. The operating points take nodesets on ``VB``, ``PB``
+and ``Y`` and were checked against the transient at code 000 (25.046 nA in
+both). The return ratios are AC runs with the loop broken at the gates of
+M30 by a 1 GH inductor from ``Y`` and a 1 F capacitor from the test source.
+The dips step the input from 0 V to 1.9 V or 3.7 V in 100 ns and drop it to
+0 V, 0.5 V, 1.0 V, 1.3 V, 1.5 V or 1.7 V for 50 us with 10 us edges, at every
+corner and at -40 C, -20 C and 85 C, with 1 ms to 5 ms runs.
