@@ -157,11 +157,13 @@ specification.
   near 2 at the pair's source voltage, so dVGS is about 170 mV and F is 5.39,
   against 35 in the paper. A small F keeps the pair's offset small at the
   output.
-* Bias. The Vb cell keeps Eq. A1 (a 5 V NMOS in saturation across R4) but has
-  three branches, each holding one gate-source voltage and a saturation
-  voltage, so it runs from 1.9 V at the slow corners. R4 is res_high_po,
-  whose temperature coefficient the simulator keeps; the bias current falls
-  2.3e-3/K, which sets the flat point with F.
+* Bias. The Vb cell keeps Eq. A1 (a 5 V NMOS in saturation across R4) and
+  adds the source-gate voltage of a 5 V PMOS across a second resistor R5, so
+  the current holds at the skewed corners sf and fs. Its branches each hold
+  one gate-source voltage and a saturation voltage, so it runs from 1.9 V at
+  the slow corners. R4 and R5 are res_high_po, whose temperature coefficient
+  the simulator keeps; the bias current falls 2.15e-3/K, which sets the flat
+  point with F.
 * Trim. F is trimmed by five binary segments of 0.515% at the VOUT end of the
   divider, shorted by PMOS switches with their wells on the divider top, so
   no switch sits in a gate path (the paper trimmed R2 with 4 bits, +-20%).

@@ -88,8 +88,12 @@ In weak inversion dVGS is n UT ln 8 with n near 2 for this device at the
 pair's source voltage (about 108 mV at 27 C), which with a flat output puts
 VOUT near 1.30 V. The 1.6 V output needs the moderate-inversion part of dVGS,
 and a tail current that falls with temperature keeps that part from rising
-as fast as the PTAT part. The bias generator gives -2.3e-3/K by itself
-(Vb/R4 with Vb falling 1.48 mV/K and R4 rising). A unit of W 1 um, L 20 um at
+as fast as the PTAT part. The bias generator gave -2.3e-3/K when its
+current was Vb/R4 alone (Vb falling 1.48 mV/K and R4 rising), the
+coefficient of this table and of the characterise bench. The hybrid current
+of the bias generator falls 2.15e-3/K, which moved the zero-slope point
+slightly and brought the drift after trim at tt from 90.4 ppm/C to
+69.7 ppm/C (trim bench, schematic). A unit of W 1 um, L 20 um at
 a 200 nA tail puts the zero-slope output near 1.64 V with F = 5.62. In the
 whole regulator the level is higher by a few tens of millivolts (the loop's
 current ratio and the pnp's bias), so F0 = 97/18 = 5.39 is used. It centres

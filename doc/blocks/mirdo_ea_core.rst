@@ -345,7 +345,8 @@ dVGS at balance
 
 The ``ea_balance`` testbench holds the block alone as the regulator biases
 it. ``VB`` comes from a diode-connected VB unit on 25 nA that falls by
-2.3e-3/K, the bias generator's coefficient. ``VIN`` is the corner's supply and
+2.3e-3/K, the coefficient of the bias generator before its hybrid current
+(-2.15e-3/K now); the rows were set with the earlier value. ``VIN`` is the corner's supply and
 ``INN`` is at 1.37 V. ``PU`` drives three PMOS units of W 20 um, L 4 um and
 ``A`` three NMOS units of W 2 um, L 20 um under self-cascodes of W 20 um,
 L 2 um, as in ``mirdo_driver``, into one node held at ``VIN`` - 0.8 V. A DC

@@ -15,17 +15,23 @@ mismatch 119.7 ppm/C.
 Cause
 -----
 
-Not isolated. At 1.9 V and 100 uA the sample's output spans 34.5 mV over the
-range, against 23.7 mV at the sf corner. The trim at 27 C sets VOUT alone,
-so whatever mismatch moved the sample's temperature slope stays after trim.
+The sf corner's bias current, VB/R4 of a fast 5 V NMOS across a resistor
+that reads high, was 19% below tt's and fell faster with temperature, so the
+curve peaked near 7 C and the F trim corrected a 60 mV offset with the PTAT
+slope. Mismatch then added to a corner that had little margin left. The
+failure note on the low bias current at sf gives the analysis.
 
 Fix
 ---
 
-None yet. The row stands open on the schematic.
+The bias current is now hybrid, VB/R4 plus the source-gate voltage of a
+5 V PMOS across R5. The 20 sf samples drift 70.1 ppm/C to 103.5 ppm/C after
+trim on the schematic (trim bench, 20 samples at sf), and the CI run with the
+extracted core and trim array holds ``drift_mismatch_sf`` as named in the
+README's table of results.
 
 Run
 ---
 
 ``signoff sim signoff/mirdo.toml trim --corner sf --samples 20 -j 2``,
-schematic, with the locked limits that hold the three sf mismatch rows.
+schematic, before and after the fix.
