@@ -130,6 +130,118 @@ Typical curves
 
    Input from 3.7 V to 1.9 V and back at 0.33 V/us, tt, 27 C.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at ten corners that
+the sign-off configuration leaves out (``make crossed``, corners in
+``benches/crossed/corners.toml``): slow devices hot and cold, fast devices
+at the low input, and every device corner against the opposite corner of the
+resistors and capacitors. The regulator's benches keep their own
+temperatures, inputs and loads, so for them the corners differ in devices,
+resistors and capacitors. bias_startup, trim_pin, trim_steps and ea_balance
+take the corner's input and temperature as well. The runs used the extracted
+core and trim array with the rest schematic, and one run a bench and corner,
+without mismatch.
+
+.. list-table:: Worst figure at each crossed corner (``make crossed``, extracted core and trim array, rest schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed, 27 C
+     - After trim
+     - Drift
+     - Start-up
+     - Phase margin
+     - Bias start-up
+     - Trim pin
+   * - ss, high R and C
+     - 1.608 V
+     - 1.582 V to 1.602 V
+     - 71.5 ppm/C
+     - 65.9 us
+     - 80.4 deg
+     - 53.6 us
+     - 68.2 nA
+   * - ss, low R and C
+     - 1.709 V
+     - 1.581 V to 1.602 V
+     - 77.8 ppm/C
+     - 43.2 us
+     - 79.1 deg
+     - 29.9 us
+     - 74.7 nA
+   * - ff, low R and C
+     - 1.616 V
+     - 1.579 V to 1.599 V
+     - 70.6 ppm/C
+     - 48.4 us
+     - 77.6 deg
+     - 28.7 us
+     - 69.7 nA
+   * - ff, high R and C
+     - 1.532 V
+     - 1.582 V to 1.602 V
+     - 70.6 ppm/C
+     - 74.1 us
+     - 78.9 deg
+     - 69.3 us
+     - 59.0 nA
+   * - sf, low R and C
+     - 1.666 V
+     - 1.579 V to 1.600 V
+     - 75.5 ppm/C
+     - 45.1 us
+     - 78.7 deg
+     - 32.8 us
+     - 73.3 nA
+   * - sf, high R and C
+     - 1.572 V
+     - 1.580 V to 1.601 V
+     - 77.7 ppm/C
+     - 69.8 us
+     - 79.9 deg
+     - 54.7 us
+     - 56.6 nA
+   * - fs, low R and C
+     - 1.654 V
+     - 1.581 V to 1.602 V
+     - 75.6 ppm/C
+     - 42.6 us
+     - 78.1 deg
+     - 24.3 us
+     - 71.1 nA
+   * - fs, high R and C
+     - 1.563 V
+     - 1.582 V to 1.603 V
+     - 74.5 ppm/C
+     - 69.0 us
+     - 79.3 deg
+     - 37.8 us
+     - 52.7 nA
+
+The two ss corners at 3.7 V, -40 C and at 1.9 V, 85 C, and the two ff
+corners at 1.9 V, 85 C and -40 C, differ only in bias_startup and trim_pin,
+and the table gives the worse of each pair. Every F step lay between 0.508%
+and 0.534% (trim_steps, limit 0.25% to 0.75%), and dVGS at balance between
+141.6 mV and 190.8 mV (ea_balance, limit 131 mV to 203 mV). The startup
+peaks stayed at or below 1.649 V.
+
+Untrimmed, the output leaves 1.52 V to 1.68 V where the resistors are at the
+corner opposite the devices (1.709 V at ss with low resistors); the trim
+brings every corner to 1.579 V to 1.603 V. Two things failed on the way:
+
+* The function bench's operating point landed on a false solution at sf with
+  low resistors (1.831 V at 100 uA) and found none at fs, 85 C and at ff,
+  1.9 V, 85 C. The bench now starts its operating point from a settled
+  power-up. @FNCROSS@
+* An intermediate bias generator with a 2.6 pF CM took 107.5 us for the
+  bias start-up at ff with high resistors (limit 100 us). CM is 2.1 pF, and
+  the figure is 69.3 us.
+
+With the final circuit no row of these benches is missed at a crossed
+corner.
+
 Trimming
 --------
 

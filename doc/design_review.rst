@@ -173,7 +173,12 @@ results unless a bench run is named.
      - serious
      - Held. The bias current VGS/R4 of a 5 V NMOS reads 19% low at sf,
        where that NMOS is fast and res_high_po high, and the tail's
-       coefficient is steeper there. @R21FIX@
+       coefficient is steeper there. The reference current is now
+       VGS/R4 of the NMOS plus VSG/R5 of a 5 V PMOS, so the skews cancel.
+       Untrimmed at 27 C and 3.3 V, sf reads 1.5724 V (1.5402 V before),
+       the tail falls near 2.15e-3/K at every corner, and after trim sf
+       drifts 77.7 ppm/C and its 20 samples 70.1 to 103.5 ppm/C (CI run,
+       extracted core and trim array, rest schematic).
      - rows drift_mismatch_sf, output_low_mismatch_sf and
        output_high_mismatch_sf (trim bench, 20 samples at sf).
    * - R2-2

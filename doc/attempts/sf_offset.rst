@@ -9,7 +9,7 @@ Aim: the untrimmed output at sf within 40 mV of 1.6 V (function bench, 1.9 V,
 Best figure
 -----------
 
-Function bench at sf, schematic: 1.5629 V with no load and 1.5587 V at
+Function bench at sf, with the core and trim array extracted and the rest schematic: 1.5629 V with no load and 1.5587 V at
 100 uA (1.5366 V and 1.5324 V before the hybrid bias current). The trim bench
 gives 1.5724 V untrimmed at sf, 27 C, 3.3 V (1.540 V before), and after trim
 a drift of 77.7 ppm/C at sf and 70.1 ppm/C to 103.5 ppm/C over the 20 sf
@@ -107,7 +107,7 @@ listed, and the rest of the regulator unchanged.
 Run
 ---
 
-Function and trim benches, schematic::
+Function and trim benches, extracted core and trim array, rest schematic::
 
     signoff sim signoff/mirdo.toml function --corner sf
     signoff sim signoff/mirdo.toml function --corner fs

@@ -501,7 +501,7 @@ settling of VOUT over -40 C, -20 C and 85 C is listed below, measured from
 each event (from the start of the input's return for the dip). Every worst
 case is at 85 C.
 
-.. list-table:: bias_restart at each corner, worst of -40 C, -20 C and 85 C, from the schematic
+.. list-table:: bias_restart at each corner, worst of -40 C, -20 C and 85 C, extracted core and trim array, rest schematic
    :header-rows: 1
 
    * - Corner
@@ -608,7 +608,7 @@ Eight mismatch samples at tt, 27 C, 10 us ramp, gave VB units of 22.72 nA to
 alone). MQ's threshold adds to the spread, which the R4 and R5 trim takes
 out.
 
-In the regulator, from the schematic: the untrimmed output at 27 C, 3.3 V
+In the regulator, with the core and trim array extracted and the rest schematic: the untrimmed output at 27 C, 3.3 V
 (trim bench) is 1.6066 V at tt, 1.6075 V at ss, 1.5724 V at sf, 1.5629 V at
 fs and 1.6158 V at ff, against 1.540 V at sf with R4 alone. After trim the
 drift is 69.7 ppm/C (tt), 71.5 ppm/C (ss), 77.7 ppm/C (sf), 74.5 ppm/C (fs)
@@ -623,7 +623,9 @@ Runs
 ----
 
 The bench figures come from these commands in the project's root, on the
-schematic netlist from ``make build/xschem/mirdo_bias.spice``::
+schematic netlist of the cell from ``make build/xschem/mirdo_bias.spice``;
+the regulator's benches among them read the drawn core and trim array
+extracted::
 
     signoff sim signoff/mirdo.toml bias_startup --corner tt,ss,ff,sf,fs
     signoff sim signoff/mirdo.toml bias_startup --corner tt --at temp=27 --at tramp=1e-5

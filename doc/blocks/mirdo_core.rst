@@ -93,7 +93,7 @@ current was Vb/R4 alone (Vb falling 1.48 mV/K and R4 rising), the
 coefficient of this table and of the characterise bench. The hybrid current
 of the bias generator falls 2.15e-3/K, which moved the zero-slope point
 slightly and brought the drift after trim at tt from 90.4 ppm/C to
-69.7 ppm/C (trim bench, schematic). A unit of W 1 um, L 20 um at
+69.7 ppm/C (trim bench, extracted core and trim array, rest schematic). A unit of W 1 um, L 20 um at
 a 200 nA tail puts the zero-slope output near 1.64 V with F = 5.62. In the
 whole regulator the level is higher by a few tens of millivolts (the loop's
 current ratio and the pnp's bias), so F0 = 97/18 = 5.39 is used. It centres

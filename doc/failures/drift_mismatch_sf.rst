@@ -26,12 +26,12 @@ Fix
 
 The bias current is now hybrid, VB/R4 plus the source-gate voltage of a
 5 V PMOS across R5. The 20 sf samples drift 70.1 ppm/C to 103.5 ppm/C after
-trim on the schematic (trim bench, 20 samples at sf), and the CI run with the
-extracted core and trim array holds ``drift_mismatch_sf`` as named in the
-README's table of results.
+trim (trim bench, 20 samples at sf, extracted core and trim array, rest
+schematic), the figure of the CI run in the README's table of results.
 
 Run
 ---
 
 ``signoff sim signoff/mirdo.toml trim --corner sf --samples 20 -j 2``,
-schematic, before and after the fix.
+on the schematic before the fix, and with the core and trim array extracted
+after it.

@@ -40,7 +40,7 @@ sf. Its value at sf is 0.903 of tt's. The block note on the bias generator
 describes the circuit, and the attempts on the untrimmed output at sf record
 the variants tried.
 
-With the fix, from the schematic: function at sf 1.5629 V (no load) and
+With the fix, with the core and trim array extracted and the rest schematic: function at sf 1.5629 V (no load) and
 1.5587 V (100 uA), 1.5724 V untrimmed at 27 C and 3.3 V, sf drift after trim
 77.7 ppm/C, and the 20 sf mismatch samples 70.1 ppm/C to 103.5 ppm/C. The
 untrimmed output at fs moved the other way, from 1.5776 V to 1.5502 V (no
@@ -50,7 +50,7 @@ the attempts on the untrimmed output at sf).
 Run
 ---
 
-Schematic, before and after the fix::
+Extracted core and trim array, rest schematic, before and after the fix::
 
     signoff sim signoff/mirdo.toml function --corner sf
     signoff sim signoff/mirdo.toml function --corner fs
