@@ -7,13 +7,15 @@ loads of 0 to 100 uA with 30 pF of on-chip decoupling and no external
 capacitor, and draws about 2.7 uA. It has no bandgap: its error amplifier is
 its reference. An unequal input pair in moderate inversion adds a PTAT
 gate-source difference to the VBE of a pnp_05v5, and a divider ratio F scales
-that difference to the output. F (5 bits) and the bias resistor R4 (3 bits)
+that difference to the output. F (5 bits) and the bias resistors R4 and R5 (3 bits)
 are trimmed once at 27 C.
 
-Every figure here is from the schematic, with the kit's models, at the corners
-of the sign-off configuration (tt 3.3 V 27 C; ss, sf, fs 1.9 V -40 C; ff
-3.7 V 85 C) and the temperatures and loads of each row. The runs are named in
-the README's table of results. No figure is from an extracted layout yet.
+Every figure here is from the CI run named in the README's table of
+results, with the amplifier core and the trim array extracted from their
+layouts and the rest of the regulator from its schematic, at the corners of
+the sign-off configuration (tt 3.3 V 27 C; ss, sf, fs 1.9 V -40 C; ff
+3.7 V 85 C) and the temperatures and loads of each row, unless another run
+is named.
 
 Pins
 ----
@@ -38,20 +40,20 @@ Pins
      - F trim, two's complement, 0.515% of F a step, -16 (10000) to +15 (01111)
    * - ``TRIM_VB[2:0]``
      - input
-     - R4 trim, two's complement, 6.45% of R4 a step, -4 (100) to +3 (011)
+     - R4 and R5 trim, two's complement, 6.45% of each a step, -4 (100) to +3 (011)
 
 Trim pins are static levels referred to VSS: high above 1.2 V, low below
 0.4 V, and any level up to VIN is tolerated. All zeros is the nominal code, so
 the regulator starts untrimmed while the trim registers are in reset. A pin
-costs about 20 nA while high. An open pin is pulled low by 3.6 nA to 7.9 nA,
+costs about 20 nA while high. An open pin is pulled low by 3.2 nA to 7.8 nA,
 which the pin's driver supplies while it holds the pin high. The pins switch
-at 0.64 V to 0.96 V over every corner from -40 C to 85 C, and a pin held at
-any level between draws at most 86 nA in its trim input.
+at 0.65 V to 0.96 V over every corner from -40 C to 85 C (trim_pin bench),
+and a pin held at any level between draws at most 80 nA in its trim input.
 
 Electrical characteristics
 --------------------------
 
-.. list-table:: Worst case over the five corners unless a condition is given (schematic)
+.. list-table:: Worst case over the five corners unless a condition is given
    :header-rows: 1
 
    * - Parameter
@@ -64,55 +66,67 @@ Electrical characteristics
      - 1.52 V to 1.68 V
    * - Output after trim
      - -40 C to 85 C, 1.9 V and 3.7 V, 0 and 100 uA, with mismatch
-     - 1.571 V to 1.604 V
+     - 1.575 V to 1.605 V
      - 1.52 V to 1.68 V
    * - Drift after trim, box method
      - as above
-     - 73 ppm/C (fs) to 139 ppm/C (a mismatch sample)
+     - 70 ppm/C (tt) to 104 ppm/C (a mismatch sample at sf)
      - 150 ppm/C
    * - Quiescent current
      - tt, 3.3 V, 27 C, no load
-     - 2.65 uA
+     - 2.66 uA
      - 4 uA
    * - Dropout at 100 uA
      - output 2% low, -40 C, 27 C, 85 C
-     - 73 mV
+     - 68 mV
      - 300 mV
    * - Phase margin
      - 30 pF, 0 to 100 uA, 1.9 V and 3.7 V, -40 C and 85 C
-     - 76 deg
+     - 77.6 deg
      - 45 deg
    * - Unity-gain frequency
      - as above
-     - 29 kHz to 68 kHz
+     - 23 kHz to 67 kHz
      -
    * - Start-up to 2%
-     - 0 to 3.3 V in 10 us, 0 and 100 uA
-     - 80 us
+     - 0 to 3.3 V in 10 us, 0 and 100 uA, trimmed F code
+     - 70 us
      - 100 us
    * - Output peak in start-up
      - as above
-     - 1.84 V
+     - 1.62 V
      - 1.95 V
    * - Output peak on a 100 uA to 0 release in 1 ns
-     - at the corner's input
-     - 1.85 V
+     - at the corner's input, trimmed F code
+     - 1.84 V
      - 1.95 V
    * - Output peak as VIN returns from 1.9 V to 3.7 V at 0.33 V/us
-     - 0 and 100 uA
-     - 1.88 V
+     - 0 and 100 uA, trimmed F code
+     - 1.87 V
      - 1.95 V
-   * - Line regulation
-     - 1.9 V to 3.7 V, every corner, -40 C and 85 C
-     - 3 mV
-     -
+   * - Restart after an input step, a dip to 1.0 V or an R4 code change
+     - 10 uA, -40 C, -20 C, 85 C
+     - 70 us, peak 1.87 V
+     - 100 us, 1.95 V
    * - PSR at 10 kHz, 100 uA
      - 1.9 V and 3.7 V
-     - 7 dB to 16 dB
+     - 7 dB to 15 dB
      - 24 dB (stretch, not met)
+
+Below the input range the regulator switches itself off. With the dropout
+deck of the CI run at tt, -40 C and 100 uA, rerun with its input swept on
+down to 1.2 V, the bias generator stopped as the input fell through 1.44 V,
+the pass gate was then held at the input and the output fell to ground. After
+an input dip to 0.5 V or below, the restart can take up to 2.2 ms at sf,
+-40 C (see the block notes on the bias generator). Dips that end at 1.0 V or
+above restart within the 100 us of the restart row.
 
 Typical curves
 --------------
+
+The four curves below come from the schematic before the bias generator
+gained its hybrid current (``make plots``, which needs gnuplot), and have not
+been redrawn since. The tables above are from the current circuit.
 
 .. figure:: plots/vout_temperature.png
 
@@ -139,8 +153,8 @@ the sign-off configuration leaves out (``make crossed``, corners in
 at the low input, and every device corner against the opposite corner of the
 resistors and capacitors. The regulator's benches keep their own
 temperatures, inputs and loads, so for them the corners differ in devices,
-resistors and capacitors. bias_startup, trim_pin, trim_steps and ea_balance
-take the corner's input and temperature as well. The runs used the extracted
+resistors and capacitors. bias_startup, trim_pin, trim_steps, ea_balance
+and function take the corner's input and temperature as well. The runs used the extracted
 core and trim array with the rest schematic, and one run a bench and corner,
 without mismatch.
 
@@ -221,20 +235,22 @@ without mismatch.
      - 52.7 nA
 
 The two ss corners at 3.7 V, -40 C and at 1.9 V, 85 C, and the two ff
-corners at 1.9 V, 85 C and -40 C, differ only in bias_startup and trim_pin,
-and the table gives the worse of each pair. Every F step lay between 0.508%
+corners at 1.9 V, 85 C and -40 C, differ only in the benches that take the
+corner's input and temperature, and the table gives the worse of each pair. Every F step lay between 0.508%
 and 0.534% (trim_steps, limit 0.25% to 0.75%), and dVGS at balance between
 141.6 mV and 190.8 mV (ea_balance, limit 131 mV to 203 mV). The startup
 peaks stayed at or below 1.649 V.
 
-Untrimmed, the output leaves 1.52 V to 1.68 V where the resistors are at the
-corner opposite the devices (1.709 V at ss with low resistors); the trim
-brings every corner to 1.579 V to 1.603 V. Two things failed on the way:
+Untrimmed, the output leaves 1.52 V to 1.68 V, the window that
+function_typical holds at tt alone, where the resistors are at the corner
+opposite the devices (1.709 V at ss with low resistors, 1.510 V at ff with
+high resistors). The trim brings every corner to 1.579 V to 1.603 V. Two things failed on the way:
 
 * The function bench's operating point landed on a false solution at sf with
   low resistors (1.831 V at 100 uA) and found none at fs, 85 C and at ff,
   1.9 V, 85 C. The bench now starts its operating point from a settled
-  power-up. @FNCROSS@
+  power-up, and every point converged after that change (1.510 V to
+  1.686 V untrimmed, at the corner's input and temperature, 0 and 100 uA).
 * An intermediate bias generator with a 2.6 pF CM took 107.5 us for the
   bias start-up at ff with high resistors (limit 100 us). CM is 2.1 pF, and
   the figure is 69.3 us.

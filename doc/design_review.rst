@@ -130,10 +130,13 @@ Second review
        regulator, so layout loading of the taps escapes the rows.
      - serious
      - Both cells are drawn, and their extracted netlists replace their
-       schematics in every regulator bench. With both, function (tt) and
-       dropout (sf) agree with the schematic within 0.1 mV. The whole run is
-       still to be made.
-     - every regulator bench, and pending (extracted_regulator).
+       schematics in every regulator bench. In the CI run every row but
+       model_agreement is met on them. Against a run of every bench on the
+       schematic, the rows without mismatch moved by under a tenth of their
+       margins except bias_restart.vout_peak (1.872 V against 1.880 V); the
+       mismatch rows moved more because the two netlists draw different
+       samples (README, table of results).
+     - every regulator bench of the CI run.
    * - 3
      - Strong-inversion PMOS loads leave the pair no headroom at sf, -40 C,
        1.9 V.
@@ -207,7 +210,9 @@ results unless a bench run is named.
      - serious
      - Held. The start-up fires whenever the cell's current is below about
        half its value, whatever the input did before, and a PMOS holds the
-       pass gate at the input while the bias is off. @R24FIG@
+       pass gate at the input while the bias is off. Over every corner at
+       -40 C, -20 C and 85 C the worst settling was 70.2 us and the highest
+       output 1.872 V (sf, 85 C).
      - bias_restart bench (step, dip to 1.0 V, R4 code changes) at every
        corner and -40 C, -20 C and 85 C, rows bias_restart.settle_us and
        bias_restart.vout_peak.
@@ -229,7 +234,8 @@ results unless a bench run is named.
      - Held. Each operating point of the trim bench now starts from its
        neighbour's solution through a nodeset and needs about a dozen Newton
        iterations instead of about 1500. A trim run at tt took 41 s of CPU
-       against 810 s before. @R26FIG@
+       against 810 s before. The CI run took 104.2 CPU-minutes, 56.7 of
+       them in the 45 trim runs (about 76 s each).
      - .ci/run's printed wall and CPU time; doc/benches.rst.
    * - R2-7
      - The peak rows ran at code 0, while a trimmed part at sf sits up to

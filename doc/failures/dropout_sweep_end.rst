@@ -23,7 +23,8 @@ Fix
 ---
 
 The sweep ends at 1.5 V, below every dropout point and above the input
-where the bias stops.
+where the bias stops. With the hybrid bias current that input is 1.437 V
+(the same deck from the final CI run, swept on to 1.2 V).
 
 Run
 ---
