@@ -15,9 +15,9 @@ Cause
 
 CM, the Miller capacitor from ``Y`` to ``VB``, had grown from 2.1 pF to
 2.6 pF for about 5 degrees more phase margin in the bias loop, whose R4 is
-3.4 times longer with the hybrid current. MS charges CM to start the cell,
-and with high resistors, capacitors at their high corner and the slow
-pull-up of a hot part, the charge took longer than the row allows.
+3.4 times longer with the hybrid current. MS starts the cell by charging CM,
+so a larger CM takes longer, and this corner was already the slowest of the
+crossed ones. The mechanism was not examined further than that.
 
 Fix
 ---
