@@ -149,3 +149,92 @@ Longer steps in the psr bench (1 us) moved ``psr_db`` by up to 0.06 dB, and
 1 us steps in the loop bench's power-up met false solutions at 3.7 V, so
 both keep 0.5 us.
 
+CPU time by bench
+-----------------
+
+CI's run on commit 7cf1014 took 104.2 CPU-minutes in all (``.ci/run``'s
+last line). signoff reports no time for each bench, so each was measured
+again on the same commit and clean clone, one command at a time, as user
+plus system time of ``/usr/bin/time`` around ``signoff sim
+signoff/mirdo.toml BENCH -j 5`` at every corner and sample of the
+configuration, with the core and trim array extracted. The two drawn cells'
+configurations were timed around ``signoff run``, and the tests around
+``tclsh tests/all.tcl``. These separate commands add up to 112.7
+CPU-minutes, 8.5 more than the CI run. Each command repeats the set-up of a
+run of its own, and the difference was not broken down further.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or step
+     - Runs
+     - CPU-minutes
+     - Share
+   * - trim
+     - 45
+     - 56.7
+     - 50%
+   * - loop
+     - 60
+     - 9.6
+     - 9%
+   * - line_step
+     - 20
+     - 8.2
+     - 7%
+   * - startup
+     - 20
+     - 7.6
+     - 7%
+   * - dropout
+     - 15
+     - 6.8
+     - 6%
+   * - bias_restart
+     - 15
+     - 5.0
+     - 4%
+   * - psr
+     - 20
+     - 4.8
+     - 4%
+   * - load_release
+     - 10
+     - 4.4
+     - 4%
+   * - codes
+     - 2
+     - 3.2
+     - 3%
+   * - ``signoff run signoff/mirdo_ea_core.toml``
+     - -
+     - 2.6
+     - 2%
+   * - ``signoff run signoff/mirdo_trim.toml``
+     - -
+     - 1.2
+     - 1%
+   * - quiescent
+     - 5
+     - 1.0
+     - 1%
+   * - trim_pin
+     - 15
+     - 0.8
+     - 1%
+   * - function
+     - 2
+     - 0.4
+     - 0%
+   * - bias_startup
+     - 20
+     - 0.4
+     - 0%
+   * - ``tclsh tests/all.tcl``
+     - -
+     - 0.1
+     - 0%
+   * - characterise
+     - 1
+     - 0.0
+     - 0%
