@@ -234,8 +234,8 @@ results unless a bench run is named.
      - Held. Each operating point of the trim bench now starts from its
        neighbour's solution through a nodeset and needs about a dozen Newton
        iterations instead of about 1500. A trim run at tt took 41 s of CPU
-       against 810 s before. The CI run took 104.2 CPU-minutes, 56.7 of
-       them in the 45 trim runs (about 76 s each).
+       against 810 s before. The CI run took 104.2 CPU-minutes, and the 45
+       trim runs, timed again on the same commit, 56.7 (about 76 s each).
      - .ci/run's printed wall and CPU time; doc/benches.rst.
    * - R2-7
      - The peak rows ran at code 0, while a trimmed part at sf sits up to
