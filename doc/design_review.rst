@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the
-specification and the plan, and again later from the plan alone. Each finding
-below names the failing case, what was changed, and the bench or run that now
-covers it. Severity is the review's. Figures are from the schematic and name
+The plan was reviewed before any design work from the specification and the
+plan alone, again later from the plan alone, and a third time from the
+schematic design and its figures. Each finding below names the failing case,
+what was changed, and the bench or run that now covers it. Severity is the
+review's. Figures in the first two sections are from the schematic and name
 their bench; the whole set is in the README's table of results.
 
 First review
@@ -156,9 +157,9 @@ Second review
 Third review
 ------------
 
-The third review read the schematic design with its figures at the five
-corners. Figures here are from the CI run named in the README's table of
-results unless a bench run is named.
+Figures in this section are from the CI run named in the README's table of
+results, with the core and trim array extracted, unless a bench run is
+named.
 
 .. list-table::
    :header-rows: 1
