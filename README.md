@@ -142,7 +142,7 @@ pictures of the drawn cells (needs klayout).
 
 ## CI time
 
-`.ci/run` (netlists, layouts, 238 tests and the three sign-off runs) took
+`.ci/run` (netlists, layouts, the tests and the three sign-off runs) took
 18.9 minutes of wall time and 104.2 CPU-minutes (user plus system time of
 every child) on a machine with 8 cores, with other simulations running
 beside it. The budget is 180 CPU-minutes. On 2 cores the same work needs
