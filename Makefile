@@ -38,19 +38,12 @@ build/layout/%.gds: layout/%.tcl | build/layout
 typical: netlists
 	signoff sim signoff/mirdo.toml function --corner tt
 
-# cpu minutes of a recipe's children so far (user plus system), for the ci log;
-# times goes to a file because in a pipeline it would report a subshell
-CPU_MINUTES = LC_ALL=C times > build/times.txt; awk -v label=$(1) 'function seconds(field) { split(field, part, "m"); \
-	  sub("s", "", part[2]); return part[1] * 60 + part[2] } \
-	  NR == 2 { printf "cpu: %s %.1f min\n", label, (seconds($$1) + seconds($$2)) / 60 }' build/times.txt
-
 test: netlists
-	@tclsh tests/all.tcl && $(call CPU_MINUTES,tests)
+	tclsh tests/all.tcl
 
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
-	  $(call CPU_MINUTES,"up to $$config"); \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -22,7 +22,9 @@ proc corner_names {path} {
 
 proc run_lines {bench corner status output} {
     set rows [regexp -all -inline -line {^row .*$} $output]
-    if {$status} {
+
+    # signoff sim exits non-zero on a missed row, which the row already reports
+    if {$status && ![regexp {, missed} $rows]} {
         lappend rows "run failed: [lindex [split [string trim $output] \n] end]"
     }
     if {[llength $rows] == 0} {

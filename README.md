@@ -88,7 +88,7 @@ dVGS at balance 131 mV to 203 mV over temperature, and every F step 0.25% to
 0.75% at 1.9 V). Each block's shortest bench was also run at ten crossed
 corners outside CI; the datasheet gives the results.
 
-What is not built yet, and every row it leaves open, is in
+What is not built yet, every row it leaves open, and the stretch rows not met are in
 [signoff/pending](signoff/pending), which CI prints.
 
 ## Sign-off
