@@ -35,7 +35,8 @@ and the bias resistors R4 and R5 (3 bits) are trimmed once at 27 C.
 ## Results
 
 Every figure is from the CI run of `.ci/run` on commit 7cf1014 in a clean
-clone (`signoff run signoff/mirdo.toml`, verdict `SIGNOFF OPEN`, every row
+clone; the run on commit 45b1852 gave the same figure in every row
+(`signoff run signoff/mirdo.toml`, verdict `SIGNOFF OPEN`, every row
 met but model_agreement, whose model is not built). The regulator ran with
 mirdo_ea_core and mirdo_trim extracted from their layouts (capacitance only)
 and the other cells from their schematics: "extracted core and trim array,
@@ -142,9 +143,11 @@ pictures of the drawn cells (needs klayout).
 
 ## CI time
 
-`.ci/run` (netlists, layouts, the tests and the three sign-off runs) took
-18.9 minutes of wall time and 104.2 CPU-minutes (user plus system time of
-every child) on a machine with 8 cores, with other simulations running
-beside it. The budget is 180 CPU-minutes. On 2 cores the same work needs
-at least 52 minutes of wall time, and no run on 2 cores was made. The trim bench is the largest share; each
+`.ci/run` (netlists, layouts, the tests and the three sign-off runs) on
+commit 45b1852, in a clean clone with an empty HOME, took 14.2 minutes of
+wall time and 105.3 CPU-minutes (user plus system time of every child) on a
+machine with 8 cores; the run on 7cf1014 took 18.9 minutes and 104.2
+CPU-minutes with other simulations beside it. The budget is 180 CPU-minutes.
+On 2 cores the same work needs at least 53 minutes of wall time, and no run
+on 2 cores was made. The trim bench is the largest share; each
 bench's CPU time is in [doc/benches.rst](doc/benches.rst).
