@@ -55,8 +55,10 @@ characterise: netlists
 clean:
 	rm -rf build spec
 
-# datasheet curves (needs gnuplot); the PNGs are committed with this generator
-plots: netlists
+# datasheet curves (needs gnuplot); the PNGs are committed with this generator.
+# The script keeps finished trim runs in build/plots, so start from an empty one.
+plots: netlists layout
+	rm -rf build/plots
 	tclsh doc/plots/plots.tcl
 
 # pictures of the drawn cells (needs klayout); the PNGs are committed with
