@@ -210,8 +210,8 @@ proc loop_gain {run load} {
     return [settled_run $run $name $text {out sense xdut.tapu xdut.tapl xdut.gate xdut.vb xdut.pb}]
 }
 
-# F pins at the input times their bit through 10 kohm, as the peak benches
-# strap them; Vb pins the same
+# every trim pin at the input times its bit through 10 kohm, as the peak
+# benches strap the F pins
 proc pin_lines {run} {
     set lines {}
     foreach {field width code} [list f 5 [dict get $run code_f] b 3 [dict get $run code_vb]] {
@@ -222,7 +222,7 @@ proc pin_lines {run} {
     return [join $lines \n]
 }
 
-# ac source in series with the input source, behind its 1 ohm
+# ac on the input source behind its 1 ohm, rejection referred to VIN
 proc supply_rejection {run load} {
     global work
     set name psr_$load
