@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists layout typical test signoff check clean characterise plots layout-plots crossed
+.PHONY: all netlists layout model typical test signoff check clean characterise plots layout-plots crossed
 
 all: netlists
 
@@ -22,10 +22,16 @@ build/xschem/%.spice: xschem/%.sch | build/xschem build/home/.xschem
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	test -s $@
 
-build/xschem build/home/.xschem build/layout:
+build/xschem build/home/.xschem build/layout build/model:
 	mkdir -p $@
 
 layout: $(LAYOUTS)
+
+model: build/model/mirdo.osdi
+
+build/model/mirdo.osdi: model/mirdo.va | build/model
+	openvaf $< -o $@
+	test -s $@
 
 # each script draws one cell with the kit's generators and writes its GDS
 # into the folder it runs in
@@ -41,7 +47,7 @@ typical: netlists
 test: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
