@@ -282,6 +282,8 @@ proc main {} {
     set unit0 [lindex $vb_currents [lsearch -exact $trim::vb_codes 0]]
     set logs [lmap i $vb_currents {expr {log($i / $unit0)}}]
     set vbe_bias [fit::slope $logs $vb_emits]
+    model::check_range "VBE at 27 C and code $code against the sweep" \
+        [expr {[lindex $emits [lsearch -exact $f_codes $code]] - [fit::value $vbe_fit 0]}] -1e-3 1e-3
     set r_pass [fit::value [fit::poly $dts $block(rpass) 1] 0]
     set ipass_fit [fit::poly $dts $block(ipnp) 2]
     set at27 [lsearch -exact $f_codes $code]
@@ -319,6 +321,10 @@ proc main {} {
     set vsg_load [model::point $amp_points load test vsg]
     set ipass_idle [model::point $amp_points load idle ipass]
     set ipass_load [model::point $amp_points load test ipass]
+    set dvgs_fit [fit::poly $dts $dvgs $fit_order]
+    set dvgs_residual [fit::residual $dts $dvgs $dvgs_fit]
+    model::check_range "dVGS at 27 C against the sweep" \
+        [expr {$dvgs_idle - [fit::value $dvgs_fit 0]}] -0.2e-3 0.2e-3
     set gain [expr {($vsg_load - $vsg_idle) / ($dvgs_idle - $dvgs_load)}]
     model::check_range "amplifier gain" $gain 1 1e7
     set r_gate [expr {($vsg_load - $vsg_idle) / ($ipass_load - $ipass_idle)}]
@@ -329,8 +335,6 @@ proc main {} {
     set unit0 [lindex $amp_currents [lsearch -exact $trim::vb_codes 0]]
     set logs [lmap i $amp_currents {expr {log($i / $unit0)}}]
     set dvgs_bias [fit::slope $logs $amp_dvgs]
-    set dvgs_fit [fit::poly $dts $dvgs $fit_order]
-    set dvgs_residual [fit::residual $dts $dvgs $dvgs_fit]
 
     # line and input current from the regulator at 27 C
     set line_vins {}
@@ -392,9 +396,8 @@ proc main {} {
             incr i
         }
     }
-    lappend control "option temp=27"
     foreach {vin iload} $line_states {
-        lappend control "alterparam vin=$vin" "alterparam iload=$iload" reset op \
+        lappend control "alterparam vin=$vin" "alterparam iload=$iload" reset "option temp=27" op \
             "echo point line $vin/$iload" "print vout"
     }
     set text [model::run_deck model_regulator $title $body [join $control \n]]

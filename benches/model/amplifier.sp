@@ -66,6 +66,7 @@ echo point load idle
 print dvgs vsg ipass
 alterparam iload=$&load_test
 reset
+option temp=27
 op
 let dvgs = v(inp) - v(inn)
 let vsg = v(vin) - v(pass_gate)
@@ -78,6 +79,7 @@ alterparam iload=0
 foreach k -4 -3 -2 -1 0 1 2 3
   alterparam vbcode=$k
   reset
+  option temp=27
   op
   let dvgs = v(inp) - v(inn)
   let iunit = -i(vunit)

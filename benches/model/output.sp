@@ -48,10 +48,10 @@ let rpass = (1.5 - v(dropout)) / 100u
 wrdata output_sweep.txt emit tapu tapl ratio iunit idiv ipnp rpass
 
 * F codes at 27 C
-option temp=27
 foreach k -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$k
   reset
+  option temp=27
   op
   let ratio = (v(sense) - v(emit)) / (v(tapu) - v(tapl))
   let emit = v(emit)
@@ -65,6 +65,7 @@ alterparam code=$&code_bench
 foreach k -4 -3 -2 -1 0 1 2 3
   alterparam vbcode=$k
   reset
+  option temp=27
   op
   let emit = v(emit)
   let iunit = -i(vunit)
