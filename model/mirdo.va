@@ -8,42 +8,44 @@ module mirdo(VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
     electrical VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
         TRIM_VB0, TRIM_VB1, TRIM_VB2;
 
+    // defaults are the tt fit
+
     // pnp emitter voltage, polynomial in (T - 27 C), at code_fit and Vb code 0
-    (*type="instance"*) parameter real vbe_27 = 0.69 from (0:1.5);
-    (*type="instance"*) parameter real vbe_tc = -1.7e-3;
-    (*type="instance"*) parameter real vbe_tc2 = 0.0;
-    (*type="instance"*) parameter real vbe_code = 0.0;
+    (*type="instance"*) parameter real vbe_27 = 0.691323 from (0:1.5);
+    (*type="instance"*) parameter real vbe_tc = -1.9068e-3;
+    (*type="instance"*) parameter real vbe_tc2 = -9.595e-7;
+    (*type="instance"*) parameter real vbe_code = -2.739e-5;
 
     // pair gate-source difference at balance
-    (*type="instance"*) parameter real dvgs_27 = 0.17 from (0:1);
-    (*type="instance"*) parameter real dvgs_tc = 5e-4;
-    (*type="instance"*) parameter real dvgs_tc2 = 0.0;
+    (*type="instance"*) parameter real dvgs_27 = 0.169799 from (0:1);
+    (*type="instance"*) parameter real dvgs_tc = 3.5247e-4;
+    (*type="instance"*) parameter real dvgs_tc2 = -4.453e-7;
 
     // feedback ratio against the F code
-    (*type="instance"*) parameter real f0 = 5.39 from (1:20);
-    (*type="instance"*) parameter real f_step = 0.0278;
-    (*type="instance"*) parameter real code_fit = 0;
+    (*type="instance"*) parameter real f0 = 5.39041 from (1:20);
+    (*type="instance"*) parameter real f_step = 0.0277455;
+    (*type="instance"*) parameter real code_fit = -1;
 
     // bias current against the Vb code, a + b/(1 + vb_step k) normalised to 1 at k = 0
-    (*type="instance"*) parameter real bias_a = 0.0 from (-1:1);
+    (*type="instance"*) parameter real bias_a = -0.0625 from (-1:1);
     (*type="instance"*) parameter real vb_step = 0.065 from [0:0.2];
-    (*type="instance"*) parameter real vbe_bias = 0.026;
-    (*type="instance"*) parameter real dvgs_bias = 0.0;
+    (*type="instance"*) parameter real vbe_bias = 0.021246;
+    (*type="instance"*) parameter real dvgs_bias = 0.059506;
 
     // amplifier gain into the pass gate, and the gate's move with load
-    (*type="instance"*) parameter real gain = 220 from (1:inf);
-    (*type="instance"*) parameter real r_gate = 2.2e3 from [0:inf);
+    (*type="instance"*) parameter real gain = 220.5 from (1:inf);
+    (*type="instance"*) parameter real r_gate = 2256 from [0:inf);
 
     // line transfer and the pass device in dropout
-    (*type="instance"*) parameter real line = 0.0;
+    (*type="instance"*) parameter real line = 4.18e-4;
     (*type="instance"*) parameter real vin_ref = 3.3;
-    (*type="instance"*) parameter real r_pass = 700 from (0:inf);
+    (*type="instance"*) parameter real r_pass = 106.1 from (0:inf);
     (*type="instance"*) parameter real v_knee = 5e-3 from (0:inf);
 
     // input current
-    (*type="instance"*) parameter real iq_27 = 2.6e-6 from [0:inf);
-    (*type="instance"*) parameter real iq_tc = 0.0;
-    (*type="instance"*) parameter real iq_line = 0.0;
+    (*type="instance"*) parameter real iq_27 = 2.772e-6 from [0:inf);
+    (*type="instance"*) parameter real iq_tc = -1.59e-3;
+    (*type="instance"*) parameter real iq_line = 4.97e-9;
 
     // trim pins
     (*type="instance"*) parameter real pin_threshold = 0.8;
