@@ -240,6 +240,12 @@ proc main {} {
             dict set sweeps "$vin $iload" $rows
         }
     }
+    set states27 [lmap {vin iload} $line_states {list $vin $iload $code 0}]
+    set rows27 [lmap {vin iload} $line_states {dict get $points27 "$vin $iload"}]
+    lassign [reg::mend_ratios $states27 $rows27 $reference] rows27
+    foreach {vin iload} $line_states row $rows27 {
+        dict set points27 "$vin $iload" $row
+    }
     reg::stop
     puts stderr "operating points taken again alone: $reg::retries, from a power-up transient: $reg::repeats"
 
@@ -284,6 +290,9 @@ proc main {} {
     set vbe_bias [fit::slope $logs $vb_emits]
     model::check_range "VBE at 27 C and code $code against the sweep" \
         [expr {[lindex $emits [lsearch -exact $f_codes $code]] - [fit::value $vbe_fit 0]}] -1e-3 1e-3
+    model::check_range "F at 27 C and code $code against the sweep" \
+        [expr {[lindex $ratios [lsearch -exact $f_codes $code]] / [fit::value [fit::poly $dts $block(ratio) 2] 0] - 1}] \
+        -1e-3 1e-3
     set r_pass [fit::value [fit::poly $dts $block(rpass) 1] 0]
     set ipass_fit [fit::poly $dts $block(ipnp) 2]
     set at27 [lsearch -exact $f_codes $code]
