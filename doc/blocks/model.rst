@@ -79,7 +79,7 @@ Parameters
 ----------
 
 The tt values are those of ``signoff sim signoff/mirdo.toml model --corner tt
--j 1`` on the testbench of commit ``7257fd8``, with the extracted core and
+-j 1`` on the testbench of commit ``556d135``, with the extracted core and
 trim array and the rest of the cells from their schematics. They are the
 defaults in ``model/mirdo.va``.
 
@@ -199,7 +199,9 @@ or a figure that cannot be read stops it with a non-zero exit.
    scaled columns) and the testbench checks its 27 C points against its
    sweeps.
 6. ``benches/model/regulator.sp`` runs the compiled model with the fitted
-   parameters on its instance line, the pins at the bench's code through
+   parameters on its instance line (signoff points ``SPICE_USERINIT_DIR`` of
+   a command bench at its start-up file, which loads the OSDI file, and a
+   deck without it stops on the unknown model), the pins at the bench's code through
    10 kohm and the bench's own load (``bench_load``), at the inputs, loads
    and temperatures of steps 1 and 2.
 7. ``model.error_mv`` is the largest difference between the model's VOUT and
@@ -215,8 +217,8 @@ Results
 -------
 
 Runs of ``signoff sim signoff/mirdo.toml model --corner CORNER -j 1`` on the
-testbench of commit ``7257fd8``, extracted core and trim array, rest
-schematic. The testbench has not changed since. CPU time is user plus system time of ``/usr/bin/time`` around the
+testbench of commit ``556d135``, extracted core and trim array, rest
+schematic. CPU time is user plus system time of ``/usr/bin/time`` around the
 command.
 
 .. list-table::
@@ -237,7 +239,7 @@ command.
      - 169.80
      - 46.87
      - 418.0
-     - 93 s
+     - 92 s
    * - ss
      - -2
      - 2.326
@@ -245,7 +247,7 @@ command.
      - 169.58
      - 46.95
      - 409.7
-     - 106 s
+     - 108 s
    * - ff
      - -3
      - 2.309
@@ -253,7 +255,7 @@ command.
      - 171.83
      - 46.71
      - 385.8
-     - 89 s
+     - 84 s
    * - sf
      - 6
      - 3.055
@@ -261,7 +263,7 @@ command.
      - 163.68
      - 47.37
      - -349.1
-     - 96 s
+     - 94 s
    * - fs
      - 8
      - 2.335
@@ -269,7 +271,7 @@ command.
      - 161.68
      - 46.78
      - 1320.7
-     - 86 s
+     - 93 s
 
 At every corner the largest error is at 1.9 V, 100 uA and -40 C, where the
 load term, taken at 27 C, puts VOUT 2.3 mV to 3.1 mV low. With no load the
@@ -278,10 +280,12 @@ model stays within 1.9 mV of the transistors (1.83 mV at sf, -40 C).
 The planted fault ``tests/faults/driver_pulldown_unit_short.patch`` draws one
 pull-down unit of ``mirdo_driver`` at half its length. The regulator then
 settles with an offset at the pair's input, which no block run sees, because
-the amplifier's deck writes its own driver loads. At tt the regulator read 1.6485 V at the
-lowest F code (-16), and ``model.error_mv`` read 134.54 mV (3.7 V, no load,
-85 C), so ``model_agreement`` fails. The run was the tt run above on a copy of
-the repository with the patch applied, after ``make netlists layout model``.
+the amplifier's deck writes its own driver loads. At tt the regulator read
+1.6485 V even at the lowest F code (-16), and ``model.error_mv`` read
+134.54 mV (3.7 V, no load, 85 C), so ``model_agreement`` fails. At sf it read
+136.64 mV. Both runs were ``signoff sim signoff/mirdo.toml model`` on a copy of
+the repository at commit ``777d00d`` with the patch applied, after ``make
+netlists layout model``.
 
 What the model leaves out
 -------------------------
