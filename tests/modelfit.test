@@ -170,6 +170,10 @@ test table-5 {an empty table fails} -body {
     fit::read_table [case sweep_empty.txt]
 } -returnCodes error -result {table of 0 lines, a header and rows wanted}
 
+test table-6 {a header without rows fails} -body {
+    fit::read_table [case sweep_header_only.txt]
+} -returnCodes error -result {table of 1 lines, a header and rows wanted}
+
 test points-1 {points among other output} -body {
     set points [fit::read_points [case points.txt]]
     list [dict get $points code -1] [dict get $points code 0 ratio] [dict get $points vb -4 iunit]

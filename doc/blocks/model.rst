@@ -47,7 +47,7 @@ pnp's feed and on dVGS through the pair's tail. The load moves the pass gate
 by r_gate per ampere, and the amplifier's finite gain turns that move into an
 error at the pair's input, which F carries to the output. The smooth minimum
 joins regulation to the dropout line, where VOUT follows VIN less the pass
-device's drop. It takes 4 uV off VOUT with 1.7 V of headroom and 0.08 mV with
+device's drop. It takes 4 uV off VOUT with 1.7 V of headroom and 0.02 mV with
 0.3 V.
 
 Pins
