@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl | build/layout
 	test -s $@
 
 # the regulator at typical, 3.3 V, 27 C, nominal code, 0 and 100 uA
-typical: netlists
+typical: netlists model
 	signoff sim signoff/mirdo.toml function --corner tt
 
 test: netlists
@@ -55,7 +55,7 @@ signoff: netlists layout model
 
 check: test signoff
 
-characterise: netlists
+characterise: netlists model
 	signoff sim signoff/mirdo.toml characterise --corner tt
 
 clean:
@@ -79,5 +79,5 @@ doc/plots/%_layout.png: build/layout/%.gds doc/plots/layout.py
 # run by hand, not by CI, and its results are recorded in the datasheet
 CROSSED_JOBS ?= 1
 CROSSED_BENCHES ?=
-crossed: netlists layout
+crossed: netlists layout model
 	tclsh benches/crossed/run.tcl $(CROSSED_JOBS) $(CROSSED_BENCHES)
