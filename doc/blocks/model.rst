@@ -12,7 +12,7 @@ run through ``[spice] osdi``. In a deck it is an OSDI instance of the module
 .. code-block:: spice
 
    .model mirdo_va mirdo
-   ndut vin vout 0 f0 f1 f2 f3 f4 vb0 vb1 vb2 mirdo_va f0=5.39 dvgs_27=0.1698
+   ndut vin vout 0 tf0 tf1 tf2 tf3 tf4 tvb0 tvb1 tvb2 mirdo_va f0=5.39 dvgs_27=0.1698
 
 Every parameter is an instance parameter whose default is the fit at tt, so a
 testbench passes the fit of its own corner on the instance line.
