@@ -25,8 +25,9 @@ each term fitted from a block simulated alone. With T in C and dT = T - 27 C:
 
 .. code-block:: text
 
-   code_f  = F0 + 2 F1 + 4 F2 + 8 F3 - 16 F4
-   code_vb = VB0 + 2 VB1 - 4 VB2
+   b(V)    = (1 + tanh((V - pin_threshold) / pin_width)) / 2
+   code_f  = b(TRIM_F0) + 2 b(TRIM_F1) + 4 b(TRIM_F2) + 8 b(TRIM_F3) - 16 b(TRIM_F4)
+   code_vb = b(TRIM_VB0) + 2 b(TRIM_VB1) - 4 b(TRIM_VB2)
    x       = bias_a + (1 - bias_a) / (1 + vb_step code_vb)
    VBE     = vbe_27 + vbe_tc dT + vbe_tc2 dT^2 + vbe_code (code_f - code_fit)
              + vbe_bias (T_K / 300.15 K) ln x
@@ -37,8 +38,8 @@ each term fitted from a block simulated alone. With T in C and dT = T - 27 C:
    VOUT    = (Vreg + Vdrop - sqrt((Vreg - Vdrop)^2 + v_knee^2)) / 2
    IIN     = iq_27 (1 + iq_tc dT) + iq_line (VIN - vin_ref) + ILOAD
 
-Each pin reads 0.5 (1 + tanh((V - pin_threshold) / pin_width)), so a code is
-a smooth function of the pin voltages. TRIM_F4 and TRIM_VB2 are the sign bits
+Each pin reads as b(V) of its voltage to VSS, so a code is a smooth function
+of the pin voltages. TRIM_F4 and TRIM_VB2 are the sign bits
 of two's complement codes, as in the transistor circuit. The model uses no
 events, timers or delays, which OpenVAF does not simulate correctly.
 
