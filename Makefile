@@ -63,7 +63,7 @@ clean:
 
 # datasheet curves (needs gnuplot); the PNGs are committed with this generator.
 # The script keeps finished trim runs in build/plots, so start from an empty one.
-plots: netlists layout
+plots: netlists layout model
 	rm -rf build/plots
 	tclsh doc/plots/plots.tcl
 
