@@ -20,6 +20,21 @@ for {set t -40} {$t <= 85} {incr t 5} { lappend sweep_temps $t }
 set sweep_start 25
 set sweep_order {3.7 0 3.7 1e-4 1.9 1e-4 1.9 0}
 
+# dropout points at 27 C, each load's from the top down so that every point
+# starts from its neighbour above; below about 1.55 V the bias and the
+# reference give way, which the model leaves out
+set dropout_states {
+    0 {1.7 1.65 1.6125}
+    1e-4 {1.7 1.65 1.625 1.6 1.575 1.55}
+}
+set vin_head 1.65
+
+# the dropout row's definition: the input where VOUT is 2% below its 3.3 V
+# value at 100 uA
+set dropout_load 1e-4
+set dropout_fraction 0.98
+set crossing_tolerance 50e-6
+
 # regulator nodes that seed the block decks, as regulator name and block
 # name; a name ending in a dot is a prefix
 set seeds {
@@ -181,9 +196,35 @@ proc search_vout {f vb} {
     return [lindex [dict get $searched $f] 1]
 }
 
+# node voltages that the regulator library keeps for the point last solved,
+# which must be the point of row
+proc model::stored_nodes {row} {
+    set nodes [lindex $reg::solutions end 1]
+    foreach name {vin vout xcore.gate} {
+        if {![dict exists $nodes $name]} {
+            error "no node $name in the regulator's solution"
+        }
+    }
+    # wrnodev writes six digits
+    if {abs([dict get $nodes vout] - [lindex $row 1]) > 2e-5} {
+        error "stored solution at VOUT [dict get $nodes vout] V against the point's [lindex $row 1] V"
+    }
+    return $nodes
+}
+
+# A regulator point at 27 C, checked for its divider ratio against the
+# reference. Returns the row, the input at the pin and the pass gate.
+proc model::dropout_point {state reference} {
+    set row [lindex [reg::solve_points $state 27] 0]
+    set row [lindex [reg::mend_ratios [list $state] [list $row] $reference] 0 0]
+    set nodes [stored_nodes $row]
+    return [list $row [dict get $nodes vin] [dict get $nodes xcore.gate]]
+}
+
 proc main {} {
     global target search_vin sense_level fit_order line_states seeds
     global sweep_vins sweep_loads sweep_temps sweep_start sweep_order
+    global dropout_states vin_head dropout_load dropout_fraction crossing_tolerance
     global searched work header netlist here
     set started [clock milliseconds]
     set root [pwd]
@@ -202,9 +243,12 @@ proc main {} {
     # line and load points at 27 C; node voltages with no load seed the blocks
     set points27 [dict create]
     set gates [dict create]
+    set pins [dict create]
     foreach {vin iload} $line_states {
         set state [list $vin $iload $code 0]
-        dict set points27 "$vin $iload" [lindex [reg::solve_points $state 27] 0]
+        set row [lindex [reg::solve_points $state 27] 0]
+        dict set points27 "$vin $iload" $row
+        dict set pins "$vin $iload" [dict get [model::stored_nodes $row] vin]
         if {$vin == $search_vin} {
             set nodes [reg::last_nodes]
             foreach name {vin xcore.gate} {
@@ -246,6 +290,45 @@ proc main {} {
     foreach {vin iload} $line_states row $rows27 {
         dict set points27 "$vin $iload" $row
     }
+
+    # dropout points at 27 C
+    set dropout_rows [dict create]
+    set loaded_pins {}
+    set loaded_vouts {}
+    set loaded_sources {}
+    foreach {iload vins} $dropout_states {
+        foreach vin $vins {
+            lassign [model::dropout_point [list $vin $iload $code 0] $reference] row pin gate
+            dict set dropout_rows "$vin $iload" $row
+            dict set pins "$vin $iload" $pin
+            puts stderr [format "dropout point %s V, %s A: VOUT %.6f V, pass gate %.4f V" $vin $iload [lindex $row 1] $gate]
+            if {$iload == $dropout_load} {
+                lappend loaded_sources $vin
+                lappend loaded_pins $pin
+                lappend loaded_vouts [lindex $row 1]
+            }
+        }
+    }
+
+    # the regulator's input where VOUT is 2% below its 3.3 V value, by regula
+    # falsi on further points between the two around it
+    set dropout_level [expr {$dropout_fraction * [lindex [dict get $points27 "$search_vin $dropout_load"] 1]}]
+    for {set i 0} {$i < 4} {incr i} {
+        set nearest [lindex [lsort -real [lmap vout $loaded_vouts {expr {abs($vout - $dropout_level)}}]] 0]
+        if {$nearest < $crossing_tolerance} {
+            break
+        }
+        set vin [format %.6f [fit::falling_crossing $loaded_sources $loaded_vouts $dropout_level]]
+        lassign [model::dropout_point [list $vin $dropout_load $code 0] $reference] row pin
+        puts stderr [format "crossing point %s V: VOUT %.6f V against %.6f V" $vin [lindex $row 1] $dropout_level]
+        lappend loaded_sources $vin
+        lappend loaded_pins $pin
+        lappend loaded_vouts [lindex $row 1]
+    }
+    if {$nearest >= $crossing_tolerance} {
+        error "no regulator point within [expr {1e6 * $crossing_tolerance}] uV of the dropout level"
+    }
+    set dropout_regulator [expr {[fit::falling_crossing $loaded_pins $loaded_vouts $dropout_level] - $dropout_level}]
     reg::stop
     puts stderr "operating points taken again alone: $reg::retries, from a power-up transient: $reg::repeats"
 
@@ -293,7 +376,7 @@ proc main {} {
     model::check_range "F at 27 C and code $code against the sweep" \
         [expr {[lindex $ratios [lsearch -exact $f_codes $code]] / [fit::value [fit::poly $dts $block(ratio) 2] 0] - 1}] \
         -1e-3 1e-3
-    set r_pass [fit::value [fit::poly $dts $block(rpass) 1] 0]
+    set r_pass_vss [fit::value [fit::poly $dts $block(rpass) 1] 0]
     set ipass_fit [fit::poly $dts $block(ipnp) 2]
     set at27 [lsearch -exact $f_codes $code]
     set idiv27 [fit::value [fit::poly $dts $block(idiv) 2] 0]
@@ -345,20 +428,32 @@ proc main {} {
     set logs [lmap i $amp_currents {expr {log($i / $unit0)}}]
     set dvgs_bias [fit::slope $logs $amp_dvgs]
 
-    # line and input current from the regulator at 27 C
+    # input current against the line at 27 C
     set line_vins {}
-    set line_vouts {}
     set line_inputs {}
     foreach {vin iload} $line_states {
         if {$iload == 0} {
             set row [dict get $points27 "$vin $iload"]
             lappend line_vins $vin
-            lappend line_vouts [lindex $row 1]
             lappend line_inputs [lindex $row 5]
         }
     }
-    set line [fit::slope $line_vins $line_vouts]
     set iq_line [fit::slope $line_vins $line_inputs]
+
+    # Line, headroom rise and dropout from the 27 C points and the dropout
+    # points, each against the regulator's own VOUT at 3.3 V and its load.
+    # The model sees the input at its pin, 1 mV below the source at 100 uA.
+    set fit_points {}
+    dict for {key row} [dict merge $points27 $dropout_rows] {
+        lassign $key vin iload
+        set regulated [lindex [dict get $points27 "$search_vin $iload"] 1]
+        lappend fit_points [list [dict get $pins $key] [expr {$iload > 0 ? $load_current : 0}] \
+            [lindex $row 1] $regulated]
+    }
+    set dropout_fit [fit::dropout $fit_points $search_vin $vin_head]
+    set line [dict get $dropout_fit line]
+    puts stderr [format "dropout fit: largest residual %.3f mV" [expr {1e3 * [dict get $dropout_fit worst]}]]
+
     set iq_27 [lindex $idle27 5]
     set f_code [expr {$f0 + $f_step * $code}]
     set rout [expr {$f_code * $r_gate / $gain}]
@@ -373,7 +468,10 @@ proc main {} {
         dvgs_27 [lindex $dvgs_fit 0] dvgs_tc [lindex $dvgs_fit 1] dvgs_tc2 [lindex $dvgs_fit 2] \
         f0 $f0 f_step $f_step code_fit $code \
         bias_a $bias_share vb_step $trim::vb_step vbe_bias $vbe_bias dvgs_bias $dvgs_bias \
-        gain $gain r_gate $r_gate line $line vin_ref $search_vin r_pass $r_pass \
+        gain $gain r_gate $r_gate line $line vin_ref $search_vin \
+        headroom [dict get $dropout_fit headroom] vin_head $vin_head \
+        head_scale [dict get $dropout_fit head_scale] r_pass [dict get $dropout_fit r_pass] \
+        v_knee [dict get $dropout_fit v_knee] knee_load [dict get $dropout_fit knee_load] \
         iq_27 $iq_27 iq_tc $iq_tc iq_line $iq_line]
     set instance [join [dict values [dict map {name value} $parameters {
         format %s=%.9g $name $value
@@ -409,6 +507,13 @@ proc main {} {
         lappend control "alterparam vin=$vin" "alterparam iload=$iload" reset "option temp=27" op \
             "echo point line $vin/$iload" "print vout"
     }
+    dict for {key row} $dropout_rows {
+        lassign $key vin iload
+        lappend control "alterparam vin=$vin" "alterparam iload=$iload" reset "option temp=27" op \
+            "echo point dropout $vin/$iload" "print vout"
+    }
+    lappend control "alterparam vin=$search_vin" "alterparam iload=$dropout_load" reset "option temp=27" \
+        "dc vvin 1.7 1.5 -0.5m" "wrdata model_dropout.txt vin vout"
     set text [model::run_deck model_regulator $title $body [join $control \n]]
     set model_points [fit::read_points $text]
 
@@ -438,15 +543,41 @@ proc main {} {
         lappend transistor_vouts [lindex [dict get $points27 "$vin $iload"] 1]
     }
     lassign [fit::worst_point $labels $model_vouts $transistor_vouts] worst error_mv
+
+    # dropout points, and the model's input at the dropout level
+    set dropout_labels {}
+    set dropout_model {}
+    set dropout_transistors {}
+    dict for {key row} $dropout_rows {
+        lassign $key vin iload
+        lappend dropout_labels "$vin V, $iload A, 27 C"
+        lappend dropout_model [model::point $model_points dropout $vin/$iload vout]
+        lappend dropout_transistors [lindex $row 1]
+    }
+    lassign [fit::worst_point $dropout_labels $dropout_model $dropout_transistors] dropout_worst dropout_error_mv
+    set columns [model::table model_dropout.txt]
+    set model_level [expr {$dropout_fraction * [model::point $model_points line $search_vin/$dropout_load vout]}]
+    set sweep_count [llength [dict get $columns vin]]
+    set dropout_model_v [expr {[fit::falling_crossing [model::column $columns vin $sweep_count] \
+        [model::column $columns vout $sweep_count] $model_level] - $model_level}]
     puts stderr [format "largest model error %.3f mV at %s (model %.6f V, transistors %.6f V)" \
         $error_mv $worst [lindex $model_vouts [lsearch -exact $labels $worst]] \
         [lindex $transistor_vouts [lsearch -exact $labels $worst]]]
     foreach label $labels a $model_vouts b $transistor_vouts {
         puts stderr [format "  %-22s model %.6f V, transistors %.6f V, %+.3f mV" $label $a $b [expr {1000 * ($a - $b)}]]
     }
+    puts stderr [format "largest dropout error %.3f mV at %s" $dropout_error_mv $dropout_worst]
+    foreach label $dropout_labels a $dropout_model b $dropout_transistors {
+        puts stderr [format "  %-22s model %.6f V, transistors %.6f V, %+.3f mV" $label $a $b [expr {1000 * ($a - $b)}]]
+    }
+    puts stderr [format "dropout at %.5f V: model %.3f mV, regulator %.3f mV" \
+        $model_level [expr {1e3 * $dropout_model_v}] [expr {1e3 * $dropout_regulator}]]
 
     set figures [list \
         error_mv [format %.4f $error_mv] \
+        dropout_error_mv [format %.4f $dropout_error_mv] \
+        dropout_mv_model [format %.3f [expr {1e3 * $dropout_model_v}]] \
+        dropout_mv_regulator [format %.3f [expr {1e3 * $dropout_regulator}]] \
         code_f $code \
         code_vb 0 \
         vbe_27_v [format %.6f [lindex $vbe_fit 0]] \
@@ -469,7 +600,14 @@ proc main {} {
         r_gate_kohm [format %.4f [expr {$r_gate / 1e3}]] \
         rout_ohm [format %.3f $rout] \
         line_uv_per_v [format %.3f [expr {1e6 * $line}]] \
-        r_pass_ohm [format %.3f $r_pass] \
+        headroom_mv [format %.4f [expr {1e3 * [dict get $dropout_fit headroom]}]] \
+        head_scale_mv [format %.2f [expr {1e3 * [dict get $dropout_fit head_scale]}]] \
+        r_pass_ohm [format %.3f [dict get $dropout_fit r_pass]] \
+        r_pass_vss_ohm [format %.3f $r_pass_vss] \
+        v_knee_mv [format %.4f [expr {1e3 * [dict get $dropout_fit v_knee]}]] \
+        knee_load_mv [format %.4f [expr {1e3 * sqrt([dict get $dropout_fit v_knee] ** 2
+            + [dict get $dropout_fit knee_load] * $load_current)}]] \
+        dropout_fit_uv [format %.1f [expr {1e6 * [dict get $dropout_fit worst]}]] \
         iq_ua [format %.5f [expr {1e6 * $iq_27}]]]
     foreach {name value} $figures {
         puts "$name = $value"

@@ -36,11 +36,18 @@ module mirdo(VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
     (*type="instance"*) parameter real gain = 220.5 from (1:inf);
     (*type="instance"*) parameter real r_gate = 2256 from [0:inf);
 
-    // line transfer and the pass device in dropout
-    (*type="instance"*) parameter real line = 4.18e-4;
+    // line transfer, with the reference's rise at low input
+    (*type="instance"*) parameter real line = 1.729e-3;
     (*type="instance"*) parameter real vin_ref = 3.3;
-    (*type="instance"*) parameter real r_pass = 106.1 from (0:inf);
-    (*type="instance"*) parameter real v_knee = 5e-3 from (0:inf);
+    (*type="instance"*) parameter real headroom = 7.105e-3;
+    (*type="instance"*) parameter real vin_head = 1.65;
+    (*type="instance"*) parameter real head_scale = 0.2265 from (0:inf);
+
+    // dropout: the pass device at the driver's lowest gate, and the width of
+    // the join, which grows with the load as the loop loses gain
+    (*type="instance"*) parameter real r_pass = 124.0 from (0:inf);
+    (*type="instance"*) parameter real v_knee = 8.50e-3 from (0:inf);
+    (*type="instance"*) parameter real knee_load = 1.134 from [0:inf);
 
     // input current
     (*type="instance"*) parameter real iq_27 = 2.772e-6 from [0:inf);
@@ -54,7 +61,7 @@ module mirdo(VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
     branch (VOUT, VSS) out;
     branch (VIN, VSS) supply;
 
-    real dt, code_f, code_vb, bias, vbe, dvgs, f, vreg, vdrop, diff;
+    real dt, code_f, code_vb, bias, vbe, dvgs, f, rise, vreg, iload, vdrop, diff, knee;
 
     analog function real level;
         input v, threshold, width;
@@ -85,15 +92,23 @@ module mirdo(VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
         dvgs = dvgs_27 + dt * (dvgs_tc + dt * dvgs_tc2) + dvgs_bias * ln(bias);
         f = f0 + f_step * code_f;
 
+        // reference's rise as the input nears the output, none at vin_ref
+        rise = headroom * (exp((vin_head - V(supply)) / head_scale)
+            - exp((vin_head - vin_ref) / head_scale));
+
         // VOUT = VBE + F dVGS; the amplifier's finite gain turns the gate's
         // move with load into an input error. I(out) is the load current with
         // its sign reversed.
-        vreg = vbe + f * (dvgs + r_gate * I(out) / gain) + line * (V(supply) - vin_ref);
+        vreg = vbe + f * (dvgs + r_gate * I(out) / gain) + line * (V(supply) - vin_ref) + rise;
 
-        // regulation against the pass device's drop, joined smoothly
-        vdrop = V(supply) + r_pass * I(out);
+        // Regulation against the pass device's drop, joined smoothly. The join
+        // widens with the load, because the loop loses gain as the pass device
+        // leaves saturation; a sinking output keeps the no-load width.
+        iload = -I(out);
+        vdrop = V(supply) - r_pass * iload;
         diff = vreg - vdrop;
-        V(out) <+ 0.5 * (vreg + vdrop - sqrt(diff * diff + v_knee * v_knee));
+        knee = v_knee * v_knee + knee_load * max(iload, 0);
+        V(out) <+ 0.5 * (vreg + vdrop - sqrt(diff * diff + knee));
 
         I(supply) <+ iq_27 * (1 + iq_tc * dt) + iq_line * (V(supply) - vin_ref) - I(out);
     end

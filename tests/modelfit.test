@@ -191,6 +191,132 @@ test points-4 {a value given twice in one point fails} -body {
     fit::read_points [case points_field_twice.txt]
 } -returnCodes error -result {point code 0 gives ratio twice}
 
+# dropout region
+
+proc dropout_parameters {args} {
+    dict merge {line 0 headroom 0 head_scale 0.2 r_pass 150 v_knee 6e-3 knee_load 0} $args
+}
+
+test dropout_vout-1 {deep in dropout the input less the pass device's drop} -body {
+    fit::dropout_vout [dropout_parameters v_knee 1e-3] 1.5 1e-4 1.6 3.3 1.65
+} -match within -result {1.485 3e-6}
+
+test dropout_vout-2 {at the join the knee takes half its width off} -body {
+    fit::dropout_vout [dropout_parameters knee_load 1.44] 1.615 1e-4 1.6 3.3 1.65
+} -match within -result {1.5932918 1e-7}
+
+test dropout_vout-3 {the headroom rise lifts VOUT at low input, nothing at vin_ref} -body {
+    set parameters [dropout_parameters headroom 5e-3]
+    list [fit::dropout_vout $parameters 1.65 0 1.6 3.3 1.65] [fit::dropout_vout $parameters 3.3 0 1.6 3.3 1.65]
+} -match near -result {1.6047995805108821 1.59999470589884}
+
+test dropout_vout-4 {the line about vin_ref} -body {
+    fit::dropout_vout [dropout_parameters line 1e-3 v_knee 1e-6] 2.3 0 1.6 3.3 1.65
+} -match within -result {1.599 1e-9}
+
+test dropout_vout-5 {a missing parameter fails} -body {
+    fit::dropout_vout {line 0 headroom 0 head_scale 0.2 r_pass 150 v_knee 6e-3} 1.6 0 1.6 3.3 1.65
+} -returnCodes error -result {no dropout parameter knee_load}
+
+# points at the bench's inputs and loads from known parameters
+proc dropout_points {parameters} {
+    set points {}
+    foreach {vins iload reference} {
+        {3.3 3.7 1.9 1.75 1.7 1.65 1.6 1.55} 0 1.6018
+        {3.3 3.7 1.9 1.7 1.65 1.625 1.6 1.575 1.55} 101.46e-6 1.5963
+    } {
+        foreach vin $vins {
+            lappend points [list $vin $iload [fit::dropout_vout $parameters $vin $iload $reference 3.3 1.65] $reference]
+        }
+    }
+    return $points
+}
+
+customMatch relative {apply {{expected actual} {
+    foreach name {line headroom head_scale r_pass v_knee knee_load} {
+        set e [dict get $expected $name]
+        set a [dict get $actual $name]
+        if {abs($a - $e) > 1e-4 * abs($e)} {
+            return 0
+        }
+    }
+    expr {[dict get $actual worst] < 1e-7}
+}}}
+
+test dropout-1 {parameters near the tt fit are recovered} -body {
+    set known {line 1.6e-3 headroom 6.8e-3 head_scale 0.21 r_pass 134.6 v_knee 5.8e-3 knee_load 1.46}
+    fit::dropout [dropout_points $known] 3.3 1.65
+} -match relative -result {line 1.6e-3 headroom 6.8e-3 head_scale 0.21 r_pass 134.6 v_knee 5.8e-3 knee_load 1.46}
+
+test dropout-2 {a falling line, a sinking reference and twice the pass resistance} -body {
+    set known {line -8e-4 headroom -3e-3 head_scale 0.12 r_pass 269.2 v_knee 2.9e-3 knee_load 2.92}
+    fit::dropout [dropout_points $known] 3.3 1.65
+} -match relative -result {line -8e-4 headroom -3e-3 head_scale 0.12 r_pass 269.2 v_knee 2.9e-3 knee_load 2.92}
+
+test dropout-3 {too few points fail} -body {
+    fit::dropout [lrange [dropout_points [dropout_parameters]] 0 6] 3.3 1.65
+} -returnCodes error -result {dropout: 7 points, at least 8 needed}
+
+test dropout-4 {a garbled VOUT fails} -body {
+    set points [dropout_points [dropout_parameters]]
+    lset points 3 2 1.59x
+    fit::dropout $points 3.3 1.65
+} -returnCodes error -result {dropout, point: '1.59x' is not a number}
+
+test dropout-5 {a point without its reference fails} -body {
+    set points [dropout_points [dropout_parameters]]
+    lset points 5 [lrange [lindex $points 5] 0 2]
+    fit::dropout $points 3.3 1.65
+} -returnCodes error -match glob -result {dropout: point '*' is not {vin iload vout reference}}
+
+test dropout-6 {points without a load fail} -body {
+    fit::dropout [lrange [dropout_points [dropout_parameters]] 0 7] 3.3 1.65
+} -returnCodes error -result {dropout: no point with a load}
+
+test dropout-7 {VOUT above the input fails} -body {
+    set points [dropout_points [dropout_parameters]]
+    lset points 7 2 1.56
+    fit::dropout $points 3.3 1.65
+} -returnCodes error -match glob -result {dropout: point '1.55 0 1.56 *' has no load from 0 up or VOUT outside 0 to VIN}
+
+test least_squares-1 {a decay and its rate} -body {
+    set xs {0 0.5 1 1.5 2 3}
+    set ys [lmap x $xs {expr {2.5 * exp(-1.3 * $x)}}]
+    proc decay {xs ys parameters} {
+        lassign $parameters a b
+        lmap x $xs y $ys {expr {$a * exp(-$b * $x) - $y}}
+    }
+    lassign [lindex [fit::least_squares [list decay $xs $ys] {1 1} {1 1}] 0] a b
+    expr {abs($a - 2.5) < 1e-8 && abs($b - 1.3) < 1e-8}
+} -result 1 -cleanup {rename decay {}}
+
+test least_squares-2 {scales must match the parameters} -body {
+    fit::least_squares list {1 2} {1}
+} -returnCodes error -result {least squares, scales: 1 values, at least 2 needed}
+
+# crossings
+
+test crossing-1 {a falling curve crosses between its points, in any order} -body {
+    list [fit::falling_crossing {1.6 1.55 1.65} {1.585 1.535 1.599} 1.5644] \
+        [fit::falling_crossing {1.55 1.6 1.65} {1.535 1.585 1.599} 1.5644]
+} -match near -result {1.5794 1.5794}
+
+test crossing-2 {the first crossing from the top} -body {
+    fit::falling_crossing {1 2 3 4} {0 2 0 2} 1
+} -match near -result {3.5}
+
+test crossing-3 {a curve that stays above fails} -body {
+    fit::falling_crossing {1 2 3} {2 2 2} 1
+} -returnCodes error -result {crossing: never below 1}
+
+test crossing-4 {a curve that starts below fails} -body {
+    fit::falling_crossing {1 2 3} {0 0 0} 1
+} -returnCodes error -result {crossing: already below 1 at the largest abscissa 3}
+
+test crossing-5 {a garbled value fails} -body {
+    fit::falling_crossing {1 2 3} {0 nan 2} 1
+} -returnCodes error -result {crossing, values: 'nan' is not a number}
+
 # The model compiled by openvaf and run in ngspice at the parameters of
 # model_known.sp; a missing tool fails the test.
 proc run_model {} {
@@ -264,5 +390,17 @@ test model-7 {dropout at 1.5 V: the input less the pass device's drop} -body {
 test model-8 {85 C through both temperature slopes} -body {
     figure vout_hot
 } -match within -result {1.61162 10e-6}
+
+# the second instance of model_known.sp, whose regulated level at 3.3 V is
+# 1.618 V less 54 ohm times the load
+test model-9 {the dropout region as the fit library writes it} -body {
+    set parameters {line 1e-3 headroom 4e-3 head_scale 0.2 r_pass 150 v_knee 6e-3 knee_load 1.5}
+    set worst 0.0
+    foreach {vin iload} {1.7 0 1.6 0 1.65 1e-4 1.6 1e-4 1.55 1e-4} suffix {a b c d e} {
+        set expected [fit::dropout_vout $parameters $vin $iload [expr {1.618 - 54 * $iload}] 3.3 1.65]
+        set worst [expr {max($worst, abs([figure vout_drop_$suffix] - $expected))}]
+    }
+    set worst
+} -match within -result {0 1e-7}
 
 cleanupTests

@@ -235,3 +235,209 @@ proc fit::read_points {text} {
     }
     return $points
 }
+
+# The model's output near dropout, as model/mirdo.va writes it: the regulated
+# level (reference at vin_ref and the same load, the line and the headroom
+# rise) joined to the pass device's drop by a smooth minimum whose width
+# grows with the load. parameters holds line, headroom, head_scale, r_pass,
+# v_knee and knee_load.
+proc fit::dropout_vout {parameters vin iload reference vin_ref vin_head} {
+    foreach name {line headroom head_scale r_pass v_knee knee_load} {
+        if {![dict exists $parameters $name]} {
+            error "no dropout parameter $name"
+        }
+        set $name [dict get $parameters $name]
+    }
+    set rise [expr {$headroom * (exp(($vin_head - $vin) / $head_scale)
+        - exp(($vin_head - $vin_ref) / $head_scale))}]
+    set regulated [expr {$reference + $line * ($vin - $vin_ref) + $rise}]
+    set drop [expr {$vin - $r_pass * $iload}]
+    set knee [expr {$v_knee * $v_knee + $knee_load * max($iload, 0.0)}]
+    return [expr {0.5 * ($regulated + $drop - sqrt(($regulated - $drop) ** 2 + $knee))}]
+}
+
+# Levenberg-Marquardt. residuals is a command prefix that takes a parameter
+# list and returns the residuals; scales gives each parameter's typical size,
+# in which the derivatives are taken. A trial whose residuals cannot be
+# computed is treated as a worse one. Returns {parameters rms}.
+proc fit::least_squares {residuals start scales {iterations 200}} {
+    require_numbers "least squares, start" $start
+    require_numbers "least squares, scales" $scales [llength $start]
+    if {[llength $scales] != [llength $start]} {
+        error "least squares: [llength $start] parameters against [llength $scales] scales"
+    }
+    set size [llength $start]
+    set parameters $start
+    set r [{*}$residuals $parameters]
+    require_numbers "least squares, residuals" $r [expr {$size + 1}]
+    set cost [sum_squares $r]
+    set history [list $cost]
+    set damping 1e-3
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+
+        # derivatives against the scaled parameters
+        set columns {}
+        foreach p $parameters s $scales {
+            set trial $parameters
+            lset trial [llength $columns] [expr {$p + 1e-6 * $s}]
+            set shifted [{*}$residuals $trial]
+            lappend columns [lmap a $shifted b $r {expr {($a - $b) / 1e-6}}]
+        }
+        set normal [lrepeat $size [lrepeat $size 0.0]]
+        set gradient [lrepeat $size 0.0]
+        for {set i 0} {$i < $size} {incr i} {
+            set ci [lindex $columns $i]
+            lset gradient $i [expr {-[dot $ci $r]}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset normal $i $j [dot $ci [lindex $columns $j]]
+            }
+        }
+
+        # Damped steps until one lowers the cost. The damping has a floor of
+        # 1e-6 of the mean diagonal, so that a parameter that has lost its
+        # effect (a knee width near zero) stays put instead of making the
+        # equations singular.
+        set floor 0.0
+        for {set i 0} {$i < $size} {incr i} {
+            set floor [expr {$floor + 1e-6 * [lindex $normal $i $i] / $size}]
+        }
+        while 1 {
+            set damped $normal
+            for {set i 0} {$i < $size} {incr i} {
+                lset damped $i $i [expr {[lindex $normal $i $i] + $damping * max([lindex $normal $i $i], $floor)}]
+            }
+            set step [solve $damped $gradient]
+            set trial [lmap p $parameters d $step s $scales {expr {$p + $d * $s}}]
+            if {![catch {{*}$residuals $trial} shifted]
+                    && ![catch {require_numbers residuals $shifted $size}]
+                    && [set trial_cost [sum_squares $shifted]] < $cost} {
+                break
+            }
+            set damping [expr {$damping * 10}]
+            if {$damping > 1e12} {
+                return [list $parameters [expr {sqrt($cost / [llength $r])}]]
+            }
+        }
+        set parameters $trial
+        set r $shifted
+        set cost $trial_cost
+        set damping [expr {max($damping / 10, 1e-12)}]
+
+        # converged once ten steps have gained less than 1e-8 of the cost,
+        # which also ends a slow walk along a flat valley
+        lappend history $cost
+        if {[llength $history] > 10} {
+            set history [lrange $history end-10 end]
+            if {[lindex $history 0] - $cost <= 1e-8 * $cost} {
+                return [list $parameters [expr {sqrt($cost / [llength $r])}]]
+            }
+        }
+    }
+    error "least squares: no convergence in $iterations iterations"
+}
+
+proc fit::sum_squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+proc fit::dot {left right} {
+    set sum 0.0
+    foreach a $left b $right {
+        set sum [expr {$sum + $a * $b}]
+    }
+    return $sum
+}
+
+# Fit of dropout_vout to the regulator's points, each {vin iload vout
+# reference} with reference its VOUT at vin_ref and the same load. The first
+# guesses are near the tt fit, except r_pass, which is taken from the loaded
+# point of lowest input. The knee is fitted as its square, which keeps its
+# derivative where the width nears zero. Returns a dict of the parameters and
+# the largest residual (worst, V).
+proc fit::dropout {points vin_ref vin_head} {
+    require_numbers "dropout, inputs" [list $vin_ref $vin_head] 2
+    if {[llength $points] < 8} {
+        error "dropout: [llength $points] points, at least 8 needed"
+    }
+    set lowest {}
+    foreach point $points {
+        if {[llength $point] != 4} {
+            error "dropout: point '$point' is not {vin iload vout reference}"
+        }
+        require_numbers "dropout, point" $point 4
+        lassign $point vin iload vout reference
+        if {$iload < 0 || $vout <= 0 || $vout >= $vin} {
+            error "dropout: point '$point' has no load from 0 up or VOUT outside 0 to VIN"
+        }
+        if {$iload > 0 && ($lowest eq {} || $vin < [lindex $lowest 0])} {
+            set lowest $point
+        }
+    }
+    if {$lowest eq {}} {
+        error "dropout: no point with a load"
+    }
+    lassign $lowest vin iload vout
+    set start [list 0.0 5e-3 0.2 [expr {($vin - $vout) / $iload}] 25e-6 1.0]
+    lassign [least_squares [list fit::dropout_residuals $points $vin_ref $vin_head] \
+        $start {1e-3 1e-3 0.1 100 1e-5 1}] values
+    set parameters [dropout_parameters $values]
+    foreach name {head_scale r_pass knee_load} {
+        if {[dict get $parameters $name] <= 0} {
+            error "dropout: $name fitted at [dict get $parameters $name], not positive"
+        }
+    }
+    set worst 0.0
+    foreach r [dropout_residuals $points $vin_ref $vin_head $values] {
+        set worst [expr {max($worst, abs($r))}]
+    }
+    dict set parameters worst $worst
+    return $parameters
+}
+
+# the fit's values, with the square of the knee, as parameters of dropout_vout
+proc fit::dropout_parameters {values} {
+    lassign $values line headroom head_scale r_pass knee knee_load
+    if {$knee <= 0} {
+        error "dropout: knee with no load fitted at $knee V^2, not positive"
+    }
+    return [dict create line $line headroom $headroom head_scale $head_scale r_pass $r_pass \
+        v_knee [expr {sqrt($knee)}] knee_load $knee_load]
+}
+
+proc fit::dropout_residuals {points vin_ref vin_head values} {
+    set parameters [dropout_parameters $values]
+    return [lmap point $points {
+        lassign $point vin iload vout reference
+        expr {[dropout_vout $parameters $vin $iload $reference $vin_ref $vin_head] - $vout}
+    }]
+}
+
+# Where ys first falls through level, walking xs from the largest down, by
+# linear interpolation between the two points around it
+proc fit::falling_crossing {xs ys level} {
+    require_pairs "crossing" $xs $ys 2
+    require_numbers "crossing level" [list $level]
+    set order [lsort -real -decreasing -indices $xs]
+    set previous {}
+    foreach i $order {
+        set x [lindex $xs $i]
+        set y [lindex $ys $i]
+        if {$previous ne {}} {
+            lassign $previous px py
+            if {$x == $px} {
+                error "crossing: abscissa $x given twice"
+            }
+            if {$py >= $level && $y < $level} {
+                return [expr {$px + double($level - $py) * ($x - $px) / ($y - $py)}]
+            }
+        } elseif {$y < $level} {
+            error "crossing: already below $level at the largest abscissa $x"
+        }
+        set previous [list $x $y]
+    }
+    error "crossing: never below $level"
+}

@@ -33,6 +33,6 @@ rtvb2 drive_vb2 pin_vb2 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vout
+save vout vin
 .endc
 .end

@@ -10,6 +10,7 @@ ndut vin vout 0 pf0 pf1 pf2 pf3 pf4 pvb0 pvb1 pvb2 mirdo_va
 + vbe_27=0.7 vbe_tc=-2e-3 vbe_tc2=0 vbe_code=0 dvgs_27=0.17 dvgs_tc=3.5e-4 dvgs_tc2=0
 + f0=5.4 f_step=0.027 code_fit=0 bias_a=0 vb_step=0.065 vbe_bias=0.02 dvgs_bias=0.06
 + gain=200 r_gate=2000 line=0 vin_ref=3.3 r_pass=500 iq_27=2.5e-6 iq_tc=0 iq_line=0
++ headroom=0 v_knee=5e-3 knee_load=0
 vf0 pf0 0 {vin * tf0}
 vf1 pf1 0 {vin * tf1}
 vf2 pf2 0 {vin * tf2}
@@ -18,6 +19,16 @@ vf4 pf4 0 {vin * tf4}
 vvb0 pvb0 0 {vin * tvb0}
 vvb1 pvb1 0 {vin * tvb1}
 vvb2 pvb2 0 {vin * tvb2}
+
+* dropout region at code 0, every pin at VSS
+.param vdrop=1.7 idrop=0
+vdrop dropin 0 {vdrop}
+idrop dropout 0 {idrop}
+ndrop dropin dropout 0 0 0 0 0 0 0 0 0 mirdo_va
++ vbe_27=0.7 vbe_tc=-2e-3 vbe_tc2=0 vbe_code=0 dvgs_27=0.17 dvgs_tc=3.5e-4 dvgs_tc2=0
++ f0=5.4 f_step=0.027 code_fit=0 bias_a=0 vb_step=0.065 vbe_bias=0.02 dvgs_bias=0.06
++ gain=200 r_gate=2000 line=1e-3 vin_ref=3.3 r_pass=150 iq_27=2.5e-6 iq_tc=0 iq_line=0
++ headroom=4e-3 vin_head=1.65 head_scale=0.2 v_knee=6e-3 knee_load=1.5
 
 .control
 pre_osdi mirdo.osdi
@@ -73,5 +84,41 @@ option temp=85
 op
 let vout_hot = v(vout)
 print vout_hot
+
+option temp=27
+alterparam vdrop=1.7
+alterparam idrop=0
+reset
+op
+let vout_drop_a = v(dropout)
+print vout_drop_a
+
+alterparam vdrop=1.6
+alterparam idrop=0
+reset
+op
+let vout_drop_b = v(dropout)
+print vout_drop_b
+
+alterparam vdrop=1.65
+alterparam idrop=100u
+reset
+op
+let vout_drop_c = v(dropout)
+print vout_drop_c
+
+alterparam vdrop=1.6
+alterparam idrop=100u
+reset
+op
+let vout_drop_d = v(dropout)
+print vout_drop_d
+
+alterparam vdrop=1.55
+alterparam idrop=100u
+reset
+op
+let vout_drop_e = v(dropout)
+print vout_drop_e
 .endc
 .end
