@@ -20,12 +20,12 @@ for {set t -40} {$t <= 85} {incr t 5} { lappend sweep_temps $t }
 set sweep_start 25
 set sweep_order {3.7 0 3.7 1e-4 1.9 1e-4 1.9 0}
 
-# dropout points at 27 C, each load's from the top down so that every point
-# starts from its neighbour above; below about 1.55 V the bias and the
-# reference give way, which the model leaves out
+# Dropout points at 27 C, each load's from the top down so that every point
+# starts from its neighbour above. They stop at 1.525 V, because at ss and fs
+# the bias generator stops near 1.5 V and the output then follows the input.
 set dropout_states {
     0 {1.7 1.65 1.6125}
-    1e-4 {1.7 1.65 1.625 1.6 1.575 1.55}
+    1e-4 {1.7 1.675 1.65 1.625 1.6 1.575 1.55 1.525}
 }
 set vin_head 1.65
 
@@ -470,7 +470,9 @@ proc main {} {
         bias_a $bias_share vb_step $trim::vb_step vbe_bias $vbe_bias dvgs_bias $dvgs_bias \
         gain $gain r_gate $r_gate line $line vin_ref $search_vin \
         headroom [dict get $dropout_fit headroom] vin_head $vin_head \
-        head_scale [dict get $dropout_fit head_scale] r_pass [dict get $dropout_fit r_pass] \
+        head_scale [dict get $dropout_fit head_scale] collapse [dict get $dropout_fit collapse] \
+        vin_collapse [dict get $dropout_fit vin_collapse] \
+        collapse_width [dict get $dropout_fit collapse_width] r_pass [dict get $dropout_fit r_pass] \
         v_knee [dict get $dropout_fit v_knee] knee_load [dict get $dropout_fit knee_load] \
         iq_27 $iq_27 iq_tc $iq_tc iq_line $iq_line]
     set instance [join [dict values [dict map {name value} $parameters {
@@ -602,6 +604,9 @@ proc main {} {
         line_uv_per_v [format %.3f [expr {1e6 * $line}]] \
         headroom_mv [format %.4f [expr {1e3 * [dict get $dropout_fit headroom]}]] \
         head_scale_mv [format %.2f [expr {1e3 * [dict get $dropout_fit head_scale]}]] \
+        collapse_per_v [format %.4f [dict get $dropout_fit collapse]] \
+        vin_collapse_v [format %.5f [dict get $dropout_fit vin_collapse]] \
+        collapse_width_mv [format %.3f [expr {1e3 * [dict get $dropout_fit collapse_width]}]] \
         r_pass_ohm [format %.3f [dict get $dropout_fit r_pass]] \
         r_pass_vss_ohm [format %.3f $r_pass_vss] \
         v_knee_mv [format %.4f [expr {1e3 * [dict get $dropout_fit v_knee]}]] \

@@ -36,18 +36,22 @@ module mirdo(VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
     (*type="instance"*) parameter real gain = 220.5 from (1:inf);
     (*type="instance"*) parameter real r_gate = 2256 from [0:inf);
 
-    // line transfer, with the reference's rise at low input
-    (*type="instance"*) parameter real line = 1.729e-3;
+    // line transfer, with the reference's rise at low input and its fall
+    // where the bias generator runs short of input
+    (*type="instance"*) parameter real line = 1.438e-3;
     (*type="instance"*) parameter real vin_ref = 3.3;
-    (*type="instance"*) parameter real headroom = 7.105e-3;
+    (*type="instance"*) parameter real headroom = 6.828e-3;
     (*type="instance"*) parameter real vin_head = 1.65;
-    (*type="instance"*) parameter real head_scale = 0.2265 from (0:inf);
+    (*type="instance"*) parameter real head_scale = 0.1865 from (0:inf);
+    (*type="instance"*) parameter real collapse = 22.37 from [0:inf);
+    (*type="instance"*) parameter real vin_collapse = 1.5965;
+    (*type="instance"*) parameter real collapse_width = 0.02645 from (0:inf);
 
     // dropout: the pass device at the driver's lowest gate, and the width of
     // the join, which grows with the load as the loop loses gain
-    (*type="instance"*) parameter real r_pass = 124.0 from (0:inf);
-    (*type="instance"*) parameter real v_knee = 8.50e-3 from (0:inf);
-    (*type="instance"*) parameter real knee_load = 1.134 from [0:inf);
+    (*type="instance"*) parameter real r_pass = 104.4 from (0:inf);
+    (*type="instance"*) parameter real v_knee = 1e-4 from (0:inf);
+    (*type="instance"*) parameter real knee_load = 1.813 from [0:inf);
 
     // input current
     (*type="instance"*) parameter real iq_27 = 2.772e-6 from [0:inf);
@@ -61,7 +65,7 @@ module mirdo(VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
     branch (VOUT, VSS) out;
     branch (VIN, VSS) supply;
 
-    real dt, code_f, code_vb, bias, vbe, dvgs, f, rise, vreg, iload, vdrop, diff, knee;
+    real dt, code_f, code_vb, bias, vbe, dvgs, f, rise, shortfall, vreg, iload, vdrop, diff, knee;
 
     analog function real level;
         input v, threshold, width;
@@ -92,14 +96,20 @@ module mirdo(VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
         dvgs = dvgs_27 + dt * (dvgs_tc + dt * dvgs_tc2) + dvgs_bias * ln(bias);
         f = f0 + f_step * code_f;
 
-        // reference's rise as the input nears the output, none at vin_ref
+        // reference's rise as the input nears the output, none at vin_ref,
+        // and its fall with the square of the input's shortfall below
+        // vin_collapse, rounded as softplus and written so that it cannot
+        // overflow
         rise = headroom * (exp((vin_head - V(supply)) / head_scale)
             - exp((vin_head - vin_ref) / head_scale));
+        shortfall = max(vin_collapse - V(supply), 0)
+            + collapse_width * ln(1 + exp(-abs(vin_collapse - V(supply)) / collapse_width));
 
         // VOUT = VBE + F dVGS; the amplifier's finite gain turns the gate's
         // move with load into an input error. I(out) is the load current with
         // its sign reversed.
-        vreg = vbe + f * (dvgs + r_gate * I(out) / gain) + line * (V(supply) - vin_ref) + rise;
+        vreg = vbe + f * (dvgs + r_gate * I(out) / gain) + line * (V(supply) - vin_ref)
+            + rise - collapse * shortfall * shortfall;
 
         // Regulation against the pass device's drop, joined smoothly. The join
         // widens with the load, because the loop loses gain as the pass device

@@ -194,7 +194,8 @@ test points-4 {a value given twice in one point fails} -body {
 # dropout region
 
 proc dropout_parameters {args} {
-    dict merge {line 0 headroom 0 head_scale 0.2 r_pass 150 v_knee 6e-3 knee_load 0} $args
+    dict merge {line 0 headroom 0 head_scale 0.2 collapse 0 vin_collapse 1.5 collapse_width 0.02
+        r_pass 150 v_knee 6e-3 knee_load 0} $args
 }
 
 test dropout_vout-1 {deep in dropout the input less the pass device's drop} -body {
@@ -214,16 +215,25 @@ test dropout_vout-4 {the line about vin_ref} -body {
     fit::dropout_vout [dropout_parameters line 1e-3 v_knee 1e-6] 2.3 0 1.6 3.3 1.65
 } -match within -result {1.599 1e-9}
 
-test dropout_vout-5 {a missing parameter fails} -body {
-    fit::dropout_vout {line 0 headroom 0 head_scale 0.2 r_pass 150 v_knee 6e-3} 1.6 0 1.6 3.3 1.65
+# 20 times the square of 51.58 mV takes 53.21 mV off the regulated level
+test dropout_vout-5 {the collapse lowers VOUT below vin_collapse} -body {
+    fit::dropout_vout [dropout_parameters collapse 20 vin_collapse 1.6 v_knee 1e-3] 1.55 0 1.6 3.3 1.65
+} -match within -result {1.5467184 1e-7}
+
+test dropout_vout-6 {a missing parameter fails} -body {
+    fit::dropout_vout [dict remove [dropout_parameters] knee_load] 1.6 0 1.6 3.3 1.65
 } -returnCodes error -result {no dropout parameter knee_load}
+
+test softplus-1 {w ln 2 at zero, the argument far above, zero far below} -body {
+    list [fit::softplus 0 0.02] [fit::softplus 1 0.02] [fit::softplus -100 0.01] [fit::softplus 0.05 0.02]
+} -match near -result {0.013862943611198907 1 0 0.051577794685851}
 
 # points at the bench's inputs and loads from known parameters
 proc dropout_points {parameters} {
     set points {}
     foreach {vins iload reference} {
-        {3.3 3.7 1.9 1.75 1.7 1.65 1.6 1.55} 0 1.6018
-        {3.3 3.7 1.9 1.7 1.65 1.625 1.6 1.575 1.55} 101.46e-6 1.5963
+        {3.3 3.7 1.9 1.7 1.65 1.6125} 0 1.6018
+        {3.3 3.7 1.9 1.7 1.675 1.65 1.625 1.6 1.575 1.55 1.525} 101.46e-6 1.5963
     } {
         foreach vin $vins {
             lappend points [list $vin $iload [fit::dropout_vout $parameters $vin $iload $reference 3.3 1.65] $reference]
@@ -233,51 +243,64 @@ proc dropout_points {parameters} {
 }
 
 customMatch relative {apply {{expected actual} {
-    foreach name {line headroom head_scale r_pass v_knee knee_load} {
-        set e [dict get $expected $name]
-        set a [dict get $actual $name]
-        if {abs($a - $e) > 1e-4 * abs($e)} {
+    dict for {name e} $expected {
+        if {abs([dict get $actual $name] - $e) > 1e-4 * abs($e)} {
             return 0
         }
     }
-    expr {[dict get $actual worst] < 1e-7}
+    expr {[dict get $actual worst] < 1e-9}
 }}}
 
 test dropout-1 {parameters near the tt fit are recovered} -body {
-    set known {line 1.6e-3 headroom 6.8e-3 head_scale 0.21 r_pass 134.6 v_knee 5.8e-3 knee_load 1.46}
+    set known {line 1.3e-3 headroom 6.6e-3 head_scale 0.18 collapse 16 vin_collapse 1.608
+        collapse_width 0.022 r_pass 102 v_knee 3e-3 knee_load 1.9}
     fit::dropout [dropout_points $known] 3.3 1.65
-} -match relative -result {line 1.6e-3 headroom 6.8e-3 head_scale 0.21 r_pass 134.6 v_knee 5.8e-3 knee_load 1.46}
+} -match relative -result {line 1.3e-3 headroom 6.6e-3 head_scale 0.18 collapse 16 vin_collapse 1.608
+    collapse_width 0.022 r_pass 102 v_knee 3e-3 knee_load 1.9}
 
-test dropout-2 {a falling line, a sinking reference and twice the pass resistance} -body {
-    set known {line -8e-4 headroom -3e-3 head_scale 0.12 r_pass 269.2 v_knee 2.9e-3 knee_load 2.92}
+test dropout-2 {a falling line and reference, a steep collapse, twice the pass resistance} -body {
+    set known {line -4e-4 headroom -3e-3 head_scale 0.04 collapse 96 vin_collapse 1.596
+        collapse_width 0.045 r_pass 204 v_knee 2e-3 knee_load 3.7}
     fit::dropout [dropout_points $known] 3.3 1.65
-} -match relative -result {line -8e-4 headroom -3e-3 head_scale 0.12 r_pass 269.2 v_knee 2.9e-3 knee_load 2.92}
+} -match relative -result {line -4e-4 headroom -3e-3 head_scale 0.04 collapse 96 vin_collapse 1.596
+    collapse_width 0.045 r_pass 204 v_knee 2e-3 knee_load 3.7}
 
-test dropout-3 {too few points fail} -body {
-    fit::dropout [lrange [dropout_points [dropout_parameters]] 0 6] 3.3 1.65
-} -returnCodes error -result {dropout: 7 points, at least 8 needed}
+test dropout-3 {a steep rise and no collapse} -body {
+    set known {line 1e-3 headroom 0.0475 head_scale 0.0436 collapse 0 vin_collapse 1.5
+        collapse_width 0.02 r_pass 139 v_knee 4e-3 knee_load 2.0}
+    set fitted [fit::dropout [dropout_points $known] 3.3 1.65]
+    if {[dict get $fitted collapse] > 1e-9} {
+        error "collapse fitted at [dict get $fitted collapse]"
+    }
+    dict remove $fitted collapse vin_collapse collapse_width
+} -match relative -result {line 1e-3 headroom 0.0475 head_scale 0.0436 r_pass 139 v_knee 4e-3 knee_load 2.0}
 
-test dropout-4 {a garbled VOUT fails} -body {
+test dropout-4 {too few points fail} -body {
+    fit::dropout [lrange [dropout_points [dropout_parameters]] 0 8] 3.3 1.65
+} -returnCodes error -result {dropout: 9 points, at least 10 needed}
+
+test dropout-5 {a garbled VOUT fails} -body {
     set points [dropout_points [dropout_parameters]]
     lset points 3 2 1.59x
     fit::dropout $points 3.3 1.65
 } -returnCodes error -result {dropout, point: '1.59x' is not a number}
 
-test dropout-5 {a point without its reference fails} -body {
+test dropout-6 {a point without its reference fails} -body {
     set points [dropout_points [dropout_parameters]]
     lset points 5 [lrange [lindex $points 5] 0 2]
     fit::dropout $points 3.3 1.65
 } -returnCodes error -match glob -result {dropout: point '*' is not {vin iload vout reference}}
 
-test dropout-6 {points without a load fail} -body {
-    fit::dropout [lrange [dropout_points [dropout_parameters]] 0 7] 3.3 1.65
+test dropout-7 {points without a load fail} -body {
+    set points [dropout_points [dropout_parameters]]
+    fit::dropout [concat [lrange $points 0 5] [lrange $points 0 5]] 3.3 1.65
 } -returnCodes error -result {dropout: no point with a load}
 
-test dropout-7 {VOUT above the input fails} -body {
+test dropout-8 {VOUT above the input fails} -body {
     set points [dropout_points [dropout_parameters]]
-    lset points 7 2 1.56
+    lset points 5 2 1.62
     fit::dropout $points 3.3 1.65
-} -returnCodes error -match glob -result {dropout: point '1.55 0 1.56 *' has no load from 0 up or VOUT outside 0 to VIN}
+} -returnCodes error -match glob -result {dropout: point '1.6125 0 1.62 *' has no load from 0 up or VOUT outside 0 to VIN}
 
 test least_squares-1 {a decay and its rate} -body {
     set xs {0 0.5 1 1.5 2 3}
@@ -290,9 +313,24 @@ test least_squares-1 {a decay and its rate} -body {
     expr {abs($a - 2.5) < 1e-8 && abs($b - 1.3) < 1e-8}
 } -result 1 -cleanup {rename decay {}}
 
-test least_squares-2 {scales must match the parameters} -body {
+test least_squares-2 {a bound holds the rate, and the amplitude follows} -body {
+    set xs {0 0.5 1 1.5 2 3}
+    set ys [lmap x $xs {expr {2.5 * exp(-1.3 * $x)}}]
+    proc decay {xs ys parameters} {
+        lassign $parameters a b
+        lmap x $xs y $ys {expr {$a * exp(-$b * $x) - $y}}
+    }
+    lassign [lindex [fit::least_squares [list decay $xs $ys] {1 1} {1 1} {{{} {}} {{} 1.0}}] 0] a b
+    list $b [expr {$a > 2 && $a < 2.5}]
+} -result {1.0 1} -cleanup {rename decay {}}
+
+test least_squares-3 {scales must match the parameters} -body {
     fit::least_squares list {1 2} {1}
 } -returnCodes error -result {least squares, scales: 1 values, at least 2 needed}
+
+test least_squares-4 {bounds must be pairs} -body {
+    fit::least_squares list {1 2} {1 1} {{0 {}} 0}
+} -returnCodes error -result {least squares: bounds '0' are not {lower upper}}
 
 # crossings
 
@@ -394,7 +432,8 @@ test model-8 {85 C through both temperature slopes} -body {
 # the second instance of model_known.sp, whose regulated level at 3.3 V is
 # 1.618 V less 54 ohm times the load
 test model-9 {the dropout region as the fit library writes it} -body {
-    set parameters {line 1e-3 headroom 4e-3 head_scale 0.2 r_pass 150 v_knee 6e-3 knee_load 1.5}
+    set parameters {line 1e-3 headroom 4e-3 head_scale 0.2 collapse 20 vin_collapse 1.6
+        collapse_width 0.02 r_pass 150 v_knee 6e-3 knee_load 1.5}
     set worst 0.0
     foreach {vin iload} {1.7 0 1.6 0 1.65 1e-4 1.6 1e-4 1.55 1e-4} suffix {a b c d e} {
         set expected [fit::dropout_vout $parameters $vin $iload [expr {1.618 - 54 * $iload}] 3.3 1.65]

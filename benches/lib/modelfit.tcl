@@ -237,12 +237,12 @@ proc fit::read_points {text} {
 }
 
 # The model's output near dropout, as model/mirdo.va writes it: the regulated
-# level (reference at vin_ref and the same load, the line and the headroom
-# rise) joined to the pass device's drop by a smooth minimum whose width
-# grows with the load. parameters holds line, headroom, head_scale, r_pass,
-# v_knee and knee_load.
+# level (reference at vin_ref and the same load, the line, the headroom rise
+# and the collapse of the bias) joined to the pass device's drop by a smooth
+# minimum whose width grows with the load. parameters holds the names of
+# dropout_fit (below) with v_knee in place of knee.
 proc fit::dropout_vout {parameters vin iload reference vin_ref vin_head} {
-    foreach name {line headroom head_scale r_pass v_knee knee_load} {
+    foreach name {line headroom head_scale collapse vin_collapse collapse_width r_pass v_knee knee_load} {
         if {![dict exists $parameters $name]} {
             error "no dropout parameter $name"
         }
@@ -250,24 +250,47 @@ proc fit::dropout_vout {parameters vin iload reference vin_ref vin_head} {
     }
     set rise [expr {$headroom * (exp(($vin_head - $vin) / $head_scale)
         - exp(($vin_head - $vin_ref) / $head_scale))}]
-    set regulated [expr {$reference + $line * ($vin - $vin_ref) + $rise}]
+    set shortfall [softplus [expr {$vin_collapse - $vin}] $collapse_width]
+    set regulated [expr {$reference + $line * ($vin - $vin_ref) + $rise - $collapse * $shortfall ** 2}]
     set drop [expr {$vin - $r_pass * $iload}]
     set knee [expr {$v_knee * $v_knee + $knee_load * max($iload, 0.0)}]
     return [expr {0.5 * ($regulated + $drop - sqrt(($regulated - $drop) ** 2 + $knee))}]
 }
 
+# w ln(1 + exp(x / w)), written so that it cannot overflow
+proc fit::softplus {x width} {
+    return [expr {max($x, 0.0) + $width * log(1 + exp(-abs($x) / $width))}]
+}
+
 # Levenberg-Marquardt. residuals is a command prefix that takes a parameter
 # list and returns the residuals; scales gives each parameter's typical size,
-# in which the derivatives are taken. A trial whose residuals cannot be
-# computed is treated as a worse one. Returns {parameters rms}.
-proc fit::least_squares {residuals start scales {iterations 200}} {
-    require_numbers "least squares, start" $start
-    require_numbers "least squares, scales" $scales [llength $start]
-    if {[llength $scales] != [llength $start]} {
-        error "least squares: [llength $start] parameters against [llength $scales] scales"
-    }
+# in which the derivatives are taken, and bounds its {lower upper} bounds,
+# either of them "" for none. A parameter on a bound that the descent pushes
+# past it is held for that step. A trial whose residuals cannot be computed is
+# treated as a worse one. Returns {parameters rms}.
+proc fit::least_squares {residuals start scales {bounds {}} {iterations 400}} {
     set size [llength $start]
-    set parameters $start
+    require_numbers "least squares, start" $start
+    require_numbers "least squares, scales" $scales $size
+    if {[llength $scales] != $size} {
+        error "least squares: $size parameters against [llength $scales] scales"
+    }
+    if {$bounds eq {}} {
+        set bounds [lrepeat $size {{} {}}]
+    } elseif {[llength $bounds] != $size} {
+        error "least squares: $size parameters against [llength $bounds] bounds"
+    }
+    foreach pair $bounds {
+        if {[llength $pair] != 2} {
+            error "least squares: bounds '$pair' are not {lower upper}"
+        }
+        foreach bound $pair {
+            if {$bound ne {}} {
+                require_numbers "least squares, bounds" [list $bound]
+            }
+        }
+    }
+    set parameters [bounded $start $bounds]
     set r [{*}$residuals $parameters]
     require_numbers "least squares, residuals" $r [expr {$size + 1}]
     set cost [sum_squares $r]
@@ -293,21 +316,35 @@ proc fit::least_squares {residuals start scales {iterations 200}} {
             }
         }
 
-        # Damped steps until one lowers the cost. The damping has a floor of
-        # 1e-6 of the mean diagonal, so that a parameter that has lost its
-        # effect (a knee width near zero) stays put instead of making the
-        # equations singular.
-        set floor 0.0
+        # parameters held on their bounds
+        set mean 0.0
         for {set i 0} {$i < $size} {incr i} {
-            set floor [expr {$floor + 1e-6 * [lindex $normal $i $i] / $size}]
+            set mean [expr {$mean + [lindex $normal $i $i] / $size}]
         }
+        for {set i 0} {$i < $size} {incr i} {
+            lassign [lindex $bounds $i] low high
+            set p [lindex $parameters $i]
+            set g [lindex $gradient $i]
+            if {($low ne {} && $p <= $low && $g < 0) || ($high ne {} && $p >= $high && $g > 0)} {
+                for {set j 0} {$j < $size} {incr j} {
+                    lset normal $i $j 0.0
+                    lset normal $j $i 0.0
+                }
+                lset normal $i $i $mean
+                lset gradient $i 0.0
+            }
+        }
+
+        # Damped steps until one lowers the cost. The diagonal gets 1e-9 of
+        # its mean as well, so that a parameter that has lost its effect stays
+        # put instead of making the equations singular.
         while 1 {
             set damped $normal
             for {set i 0} {$i < $size} {incr i} {
-                lset damped $i $i [expr {[lindex $normal $i $i] + $damping * max([lindex $normal $i $i], $floor)}]
+                lset damped $i $i [expr {([lindex $normal $i $i] + 1e-9 * $mean) * (1 + $damping)}]
             }
             set step [solve $damped $gradient]
-            set trial [lmap p $parameters d $step s $scales {expr {$p + $d * $s}}]
+            set trial [bounded [lmap p $parameters d $step s $scales {expr {$p + $d * $s}}] $bounds]
             if {![catch {{*}$residuals $trial} shifted]
                     && ![catch {require_numbers residuals $shifted $size}]
                     && [set trial_cost [sum_squares $shifted]] < $cost} {
@@ -336,6 +373,19 @@ proc fit::least_squares {residuals start scales {iterations 200}} {
     error "least squares: no convergence in $iterations iterations"
 }
 
+proc fit::bounded {values bounds} {
+    return [lmap value $values pair $bounds {
+        lassign $pair low high
+        if {$low ne {} && $value < $low} {
+            set value $low
+        }
+        if {$high ne {} && $value > $high} {
+            set value $high
+        }
+        set value
+    }]
+}
+
 proc fit::sum_squares {values} {
     set sum 0.0
     foreach value $values {
@@ -352,18 +402,34 @@ proc fit::dot {left right} {
     return $sum
 }
 
-# Fit of dropout_vout to the regulator's points, each {vin iload vout
-# reference} with reference its VOUT at vin_ref and the same load. The first
-# guesses are near the tt fit, except r_pass, which is taken from the loaded
-# point of lowest input. The knee is fitted as its square, which keeps its
-# derivative where the width nears zero. Returns a dict of the parameters and
-# the largest residual (worst, V).
-proc fit::dropout {points vin_ref vin_head} {
-    require_numbers "dropout, inputs" [list $vin_ref $vin_head] 2
-    if {[llength $points] < 8} {
-        error "dropout: [llength $points] points, at least 8 needed"
+# Parameters of the dropout fit, each with its first guess (near the tt fit),
+# its scale and its bounds. The knee is fitted as its square, which keeps its
+# derivative where the width nears zero. The bounds keep the collapse from
+# standing in for the line or the rise where the bias never gives way.
+namespace eval fit {
+    variable dropout_fit {
+        line 0.0 1e-3 {{} {}}
+        headroom 5e-3 1e-3 {{} {}}
+        head_scale 0.2 0.1 {0.01 1}
+        collapse 10.0 10 {0 {}}
+        vin_collapse 1.55 0.05 {1.3 1.8}
+        collapse_width 0.03 0.01 {0.005 0.1}
+        r_pass 130.0 100 {1 {}}
+        knee 25e-6 1e-5 {1e-8 {}}
+        knee_load 1.0 1 {0 {}}
     }
-    set lowest {}
+}
+
+# Fit of dropout_vout to the regulator's points, each {vin iload vout
+# reference} with reference its VOUT at vin_ref and the same load. Returns a
+# dict of the parameters and the largest residual (worst, V).
+proc fit::dropout {points vin_ref vin_head} {
+    variable dropout_fit
+    require_numbers "dropout, inputs" [list $vin_ref $vin_head] 2
+    if {[llength $points] < 10} {
+        error "dropout: [llength $points] points, at least 10 needed"
+    }
+    set loaded 0
     foreach point $points {
         if {[llength $point] != 4} {
             error "dropout: point '$point' is not {vin iload vout reference}"
@@ -373,23 +439,24 @@ proc fit::dropout {points vin_ref vin_head} {
         if {$iload < 0 || $vout <= 0 || $vout >= $vin} {
             error "dropout: point '$point' has no load from 0 up or VOUT outside 0 to VIN"
         }
-        if {$iload > 0 && ($lowest eq {} || $vin < [lindex $lowest 0])} {
-            set lowest $point
+        if {$iload > 0} {
+            incr loaded
         }
     }
-    if {$lowest eq {}} {
+    if {$loaded == 0} {
         error "dropout: no point with a load"
     }
-    lassign $lowest vin iload vout
-    set start [list 0.0 5e-3 0.2 [expr {($vin - $vout) / $iload}] 25e-6 1.0]
-    lassign [least_squares [list fit::dropout_residuals $points $vin_ref $vin_head] \
-        $start {1e-3 1e-3 0.1 100 1e-5 1}] values
-    set parameters [dropout_parameters $values]
-    foreach name {head_scale r_pass knee_load} {
-        if {[dict get $parameters $name] <= 0} {
-            error "dropout: $name fitted at [dict get $parameters $name], not positive"
-        }
+    set start {}
+    set scales {}
+    set bounds {}
+    foreach {name guess scale pair} $dropout_fit {
+        lappend start $guess
+        lappend scales $scale
+        lappend bounds $pair
     }
+    lassign [least_squares [list fit::dropout_residuals $points $vin_ref $vin_head] \
+        $start $scales $bounds] values
+    set parameters [dropout_parameters $values]
     set worst 0.0
     foreach r [dropout_residuals $points $vin_ref $vin_head $values] {
         set worst [expr {max($worst, abs($r))}]
@@ -398,14 +465,19 @@ proc fit::dropout {points vin_ref vin_head} {
     return $parameters
 }
 
-# the fit's values, with the square of the knee, as parameters of dropout_vout
+# the fit's values as parameters of dropout_vout
 proc fit::dropout_parameters {values} {
-    lassign $values line headroom head_scale r_pass knee knee_load
+    variable dropout_fit
+    set parameters [dict create]
+    foreach {name guess scale pair} $dropout_fit value $values {
+        dict set parameters $name $value
+    }
+    set knee [dict get $parameters knee]
     if {$knee <= 0} {
         error "dropout: knee with no load fitted at $knee V^2, not positive"
     }
-    return [dict create line $line headroom $headroom head_scale $head_scale r_pass $r_pass \
-        v_knee [expr {sqrt($knee)}] knee_load $knee_load]
+    dict set parameters v_knee [expr {sqrt($knee)}]
+    return [dict remove $parameters knee]
 }
 
 proc fit::dropout_residuals {points vin_ref vin_head values} {

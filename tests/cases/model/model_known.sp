@@ -10,7 +10,7 @@ ndut vin vout 0 pf0 pf1 pf2 pf3 pf4 pvb0 pvb1 pvb2 mirdo_va
 + vbe_27=0.7 vbe_tc=-2e-3 vbe_tc2=0 vbe_code=0 dvgs_27=0.17 dvgs_tc=3.5e-4 dvgs_tc2=0
 + f0=5.4 f_step=0.027 code_fit=0 bias_a=0 vb_step=0.065 vbe_bias=0.02 dvgs_bias=0.06
 + gain=200 r_gate=2000 line=0 vin_ref=3.3 r_pass=500 iq_27=2.5e-6 iq_tc=0 iq_line=0
-+ headroom=0 v_knee=5e-3 knee_load=0
++ headroom=0 collapse=0 v_knee=5e-3 knee_load=0
 vf0 pf0 0 {vin * tf0}
 vf1 pf1 0 {vin * tf1}
 vf2 pf2 0 {vin * tf2}
@@ -28,7 +28,8 @@ ndrop dropin dropout 0 0 0 0 0 0 0 0 0 mirdo_va
 + vbe_27=0.7 vbe_tc=-2e-3 vbe_tc2=0 vbe_code=0 dvgs_27=0.17 dvgs_tc=3.5e-4 dvgs_tc2=0
 + f0=5.4 f_step=0.027 code_fit=0 bias_a=0 vb_step=0.065 vbe_bias=0.02 dvgs_bias=0.06
 + gain=200 r_gate=2000 line=1e-3 vin_ref=3.3 r_pass=150 iq_27=2.5e-6 iq_tc=0 iq_line=0
-+ headroom=4e-3 vin_head=1.65 head_scale=0.2 v_knee=6e-3 knee_load=1.5
++ headroom=4e-3 vin_head=1.65 head_scale=0.2 collapse=20 vin_collapse=1.6 collapse_width=0.02
++ v_knee=6e-3 knee_load=1.5
 
 .control
 pre_osdi mirdo.osdi
