@@ -313,10 +313,13 @@ proc main {} {
     # the regulator's input where VOUT is 2% below its 3.3 V value, by regula
     # falsi on further points between the two around it
     set dropout_level [expr {$dropout_fraction * [lindex [dict get $points27 "$search_vin $dropout_load"] 1]}]
-    for {set i 0} {$i < 4} {incr i} {
+    for {set i 0} {1} {incr i} {
         set nearest [lindex [lsort -real [lmap vout $loaded_vouts {expr {abs($vout - $dropout_level)}}]] 0]
         if {$nearest < $crossing_tolerance} {
             break
+        }
+        if {$i == 4} {
+            error "no regulator point within [expr {1e6 * $crossing_tolerance}] uV of the dropout level"
         }
         set vin [format %.6f [fit::falling_crossing $loaded_sources $loaded_vouts $dropout_level]]
         lassign [model::dropout_point [list $vin $dropout_load $code 0] $reference] row pin
@@ -324,9 +327,6 @@ proc main {} {
         lappend loaded_sources $vin
         lappend loaded_pins $pin
         lappend loaded_vouts [lindex $row 1]
-    }
-    if {$nearest >= $crossing_tolerance} {
-        error "no regulator point within [expr {1e6 * $crossing_tolerance}] uV of the dropout level"
     }
     set dropout_regulator [expr {[fit::falling_crossing $loaded_pins $loaded_vouts $dropout_level] - $dropout_level}]
     reg::stop

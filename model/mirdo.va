@@ -47,8 +47,8 @@ module mirdo(VIN, VOUT, VSS, TRIM_F0, TRIM_F1, TRIM_F2, TRIM_F3, TRIM_F4,
     (*type="instance"*) parameter real vin_collapse = 1.5965;
     (*type="instance"*) parameter real collapse_width = 0.02645 from (0:inf);
 
-    // dropout: the pass device at the driver's lowest gate, and the width of
-    // the join, which grows with the load as the loop loses gain
+    // dropout: the pass device's effective resistance, and the width of the
+    // join, which grows with the load as the loop loses gain
     (*type="instance"*) parameter real r_pass = 104.4 from (0:inf);
     (*type="instance"*) parameter real v_knee = 1e-4 from (0:inf);
     (*type="instance"*) parameter real knee_load = 1.813 from [0:inf);
