@@ -405,7 +405,7 @@ proc fit::dot {left right} {
 # Parameters of the dropout fit, each with its first guess (near the tt fit),
 # its scale and its bounds. The knee is fitted as its square, which keeps its
 # derivative where the width nears zero. The bounds keep the collapse from
-# standing in for the line or the rise where the bias never gives way.
+# walking off to stand in for the line where the bias never gives way.
 namespace eval fit {
     variable dropout_fit {
         line 0.0 1e-3 {{} {}}
