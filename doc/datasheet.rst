@@ -256,8 +256,9 @@ except those marked (own), which are the project's.
      - 100 nA (own)
      - CI, trim_pin
 
-The model_agreement row of the specification is not met, because the
-behavioural model is not built.
+The behavioural model agrees with the transistors within 2.0 mV to 2.7 mV
+over temperature, both inputs and both loads at every corner (model_agreement,
+limit 10 mV; see Behavioural model below).
 
 Trimming
 --------
@@ -697,5 +698,51 @@ specification.
 Behavioural model
 -----------------
 
-The Verilog-A model ``model/mirdo.va`` and its agreement with the
-transistors are described in doc/blocks/model.rst.
+``model/mirdo.va`` is a Verilog-A model for OpenVAF with the pins of
+``mirdo`` in the same order. ``make model`` compiles it to
+``build/model/mirdo.osdi``, which ngspice loads with ``osdi`` in its start-up
+file. It gives the regulated output over temperature, input, load and both
+trim codes, the dropout region, and the current drawn from the input:
+
+    VOUT = min(VBE(T) + F(code) dVGS(T) - load and line terms, VIN - r_pass ILOAD)
+
+where the minimum is a smooth one and VBE(T) and dVGS(T) are quadratics in
+temperature. Every parameter is an instance parameter whose default is the
+tt fit. The model bench fits the parameters at each corner from
+``mirdo_vbe``, ``mirdo_ea_core`` and ``mirdo_trim`` simulated alone (biased by
+``mirdo_bias``) and from the whole regulator at 27 C, then compares the
+model with the transistor regulator from -40 C to 85 C at 1.9 V and 3.7 V, 0
+and 100 uA, at the F code nearest 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest error over temperature
+     - Dropout at 100 uA, model / transistors
+   * - tt
+     - 2.02 mV
+     - 12.9 mV / 13.2 mV
+   * - ss
+     - 2.22 mV
+     - 41.8 mV / 41.5 mV
+   * - ff
+     - 2.05 mV
+     - 11.1 mV / 11.2 mV
+   * - sf
+     - 2.68 mV
+     - 14.4 mV / 14.2 mV
+   * - fs
+     - 2.20 mV
+     - 17.6 mV / 17.4 mV
+
+The figures are from ``signoff sim signoff/mirdo.toml model --corner C`` on
+commit b49616a (extracted core and trim array, rest schematic). The largest
+error is at 100 uA and -40 C at every corner. The dropout figures are at
+27 C. The model's dropout terms are fitted at 27 C only, so the dropout
+bench's worst case (fs, -40 C) is outside what the model describes, and the
+model does not follow the regulator below 1.525 V of input, where the bias
+generator stops. It has no dynamics: start-up, loop gain, supply rejection
+and transients must be taken from the transistor circuit. The block note on
+the behavioural model gives the equations, every parameter with its tt value,
+and the testbench.

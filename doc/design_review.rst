@@ -225,8 +225,11 @@ named.
      - The layout fault tapl_one_unit_off moves TAPL one unit in
        mirdo_trim's Magic script and fails LVS. The circuit fault
        trim_in_uncapped_stage in mirdo_trim_in, which stays schematic, fails
-       trim_pin_current. The fault that must move a figure of the model
-       comes with the model and is listed as pending (fault_model).
+       trim_pin_current. The model's fault driver_pulldown_unit_short
+       draws one pull-down unit of mirdo_driver at half its length. The
+       driver is in none of the model's block runs, which write their own
+       driver loads, so only the whole regulator moves, and model_agreement
+       fails (134.5 mV at tt against 2.3 mV without it).
      - [[fault]] entries of signoff/mirdo_trim.toml and signoff/mirdo.toml.
    * - R2-6
      - CI on a 2-core machine: 25 trim runs of 13 to 20 minutes each put
