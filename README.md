@@ -98,23 +98,25 @@ The project's sign-off is `signoff`, a tool that the project needs and does
 not contain: `signoff run signoff/mirdo.toml` runs every bench at every corner
 and mismatch sample and holds each figure to the limits in
 `signoff/mirdo.limits.toml`, an exact copy of the locked limits. Only a last
-line of `SIGNOFF PASS` is signed off. While the model, its row and its
-planted fault are missing, the verdict of `signoff/mirdo.toml` is
-`SIGNOFF OPEN`.
+line of `SIGNOFF PASS` is signed off.
 
 ## Use
 
 On a machine with the kit under `PDK_ROOT` (default `/opt/pdk`), ngspice,
-xschem and signoff:
+xschem, Magic, OpenVAF (`openvaf`) and signoff:
 
 ```
 make typical      # the regulator at typical, 3.3 V, 27 C: prints VOUT at 0 and 100 uA
 make layout       # the drawn cells' GDS, from layout/*.tcl by Magic, into build/layout
+make model        # the Verilog-A model, compiled by openvaf into build/model/mirdo.osdi
 make check        # netlists, layouts, the project's tests, signoff run, then signoff/pending
 make crossed CROSSED_JOBS=4   # each block's shortest bench at the crossed corners (not in CI)
 ```
 
-`.ci/run` installs what it needs and calls `make check`. `make plots` redraws
+`.ci/run` installs what it needs from Debian and calls `make check`. It stops
+with a message where ngspice, xschem, Magic, signoff or openvaf is missing,
+because they come with the machine image: OpenVAF in particular is served by
+none of PyPI, crates.io and Debian. `make plots` redraws
 the curves of the datasheet (needs gnuplot), and `make layout-plots` the
 pictures of the drawn cells (needs klayout).
 
@@ -125,6 +127,7 @@ pictures of the drawn cells (needs klayout).
 | `xschem/` | leaf cells: mirdo_bias, mirdo_ea_core, mirdo_vbe, mirdo_driver, mirdo_pass, mirdo_trim, mirdo_trim_in |
 | `spice/` | the levels above them: mirdo_core (with its SENSE port) and mirdo |
 | `layout/` | Magic scripts of the drawn cells: mirdo_trim, mirdo_ea_core |
+| `model/` | the behavioural model of mirdo in Verilog-A (mirdo.va) |
 | `benches/` | testbenches, one per bench of `signoff/mirdo.toml`; `benches/lib/` holds the measurement scripts and fixtures, `benches/crossed/` the crossed corners |
 | `signoff/` | the sign-off configurations (mirdo, and mirdo_trim and mirdo_ea_core for their layouts), the locked limits and the pending list |
 | `tests/` | tests of the measurement code (`tclsh tests/all.tcl`), with their inputs in `tests/cases/` |
@@ -137,7 +140,7 @@ pictures of the drawn cells (needs klayout).
 - Block notes: [core](doc/blocks/mirdo_core.rst), [bias](doc/blocks/mirdo_bias.rst),
   [error amplifier](doc/blocks/mirdo_ea_core.rst),
   [divider and trim](doc/blocks/mirdo_trim.rst), [trim inputs](doc/blocks/mirdo_trim_in.rst),
-  [trim bench](doc/blocks/trim_bench.rst)
+  [trim bench](doc/blocks/trim_bench.rst), [behavioural model](doc/blocks/model.rst)
 - [Design failures](doc/failures/)
 - [Attempts at unmet rows](doc/attempts/)
 
