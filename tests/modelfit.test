@@ -324,6 +324,18 @@ test least_squares-2 {a bound holds the rate, and the amplitude follows} -body {
     list $b [expr {$a > 2 && $a < 2.5}]
 } -result {1.0 1} -cleanup {rename decay {}}
 
+test least_squares-5 {out of iterations, the best point so far and a lower cost than the start} -body {
+    set xs {0 0.5 1 1.5 2 3}
+    set ys [lmap x $xs {expr {2.5 * exp(-1.3 * $x)}}]
+    proc decay {xs ys parameters} {
+        lassign $parameters a b
+        lmap x $xs y $ys {expr {$a * exp(-$b * $x) - $y}}
+    }
+    set start_rms [expr {sqrt([fit::sum_squares [decay $xs $ys {1 1}]] / 6)}]
+    lassign [fit::least_squares [list decay $xs $ys] {1 1} {1 1} {} 2] parameters rms
+    list [llength $parameters] [expr {$rms < $start_rms}] [expr {abs([lindex $parameters 0] - 2.5) > 1e-3}]
+} -result {2 1 1} -cleanup {rename decay {}}
+
 test least_squares-3 {scales must match the parameters} -body {
     fit::least_squares list {1 2} {1}
 } -returnCodes error -result {least squares, scales: 1 values, at least 2 needed}

@@ -370,7 +370,10 @@ proc fit::least_squares {residuals start scales {bounds {}} {iterations 400}} {
             }
         }
     }
-    error "least squares: no convergence in $iterations iterations"
+    # Out of iterations on a slow walk: the parameters are the best found, and
+    # the bench judges the model they give against the transistors as always.
+    puts stderr "least squares: still falling after $iterations iterations, best point kept"
+    return [list $parameters [expr {sqrt($cost / [llength $r])}]]
 }
 
 proc fit::bounded {values bounds} {
