@@ -514,8 +514,10 @@ proc main {} {
         lappend control "alterparam vin=$vin" "alterparam iload=$iload" reset "option temp=27" op \
             "echo point dropout $vin/$iload" "print vout"
     }
+    # The model's sweep runs on to 1.0 V, below the regulator's points, so that
+    # a fit whose dropout lies low still crosses the 2% level in it.
     lappend control "alterparam vin=$search_vin" "alterparam iload=$dropout_load" reset "option temp=27" \
-        "dc vvin 1.7 1.5 -0.5m" "wrdata model_dropout.txt vin vout"
+        "dc vvin 1.7 1.0 -0.5m" "wrdata model_dropout.txt vin vout"
     set text [model::run_deck model_regulator $title $body [join $control \n]]
     set model_points [fit::read_points $text]
 
