@@ -48,6 +48,13 @@ scripts in ``benches/lib/*.ctl`` are tested on signals with known answers in
    * - psr
      - power-up, then a 10 mV, 10 kHz tone on the input from 200 us
      - ``psr_db`` by correlation with the tone over five periods from 300 us
+   * - model
+     - ``mirdo_vbe``, ``mirdo_ea_core`` and ``mirdo_trim`` alone, biased by
+       ``mirdo_bias``; the whole regulator at 27 C, in dropout, and from
+       -40 C to 85 C at 1.9 V and 3.7 V, 0 and 100 uA at the F code nearest
+       1.6 V; then the compiled Verilog-A model at the same points
+     - ``error_mv``, the fitted parameters, dropout figures of model and
+       regulator (the behavioural model's block note)
    * - load_release
      - 100 uA to 0 in 1 ns and back, at the trimmed F code
      - ``vout_peak``, ``vout_dip``, ``code_f``
@@ -230,6 +237,10 @@ run of its own, and the difference was not broken down further.
      - 20
      - 0.4
      - 0%
+   * - model (timed apart, see below)
+     - 5
+     - 9.2
+     - -
    * - ``tclsh tests/all.tcl``
      - -
      - 0.1
@@ -238,3 +249,8 @@ run of its own, and the difference was not broken down further.
      - 1
      - 0.0
      - 0%
+
+The model bench came later. Timed the same way on commit 4212e46, its five
+runs took 9.2 CPU-minutes, and its planted fault reruns it at every corner,
+about as much again. The CI run on d6dfb81, which has both, took CPU-MIN
+CPU-minutes in all.

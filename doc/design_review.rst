@@ -131,8 +131,8 @@ Second review
        regulator, so layout loading of the taps escapes the rows.
      - serious
      - Both cells are drawn, and their extracted netlists replace their
-       schematics in every regulator bench. In the CI run every row but
-       model_agreement is met on them. Against a run of every bench on the
+       schematics in every regulator bench. In the CI run every row is met
+       on them. Against a run of every bench on the
        schematic, the rows without mismatch moved by under a tenth of their
        margins except bias_restart.vout_peak (1.872 V against 1.880 V); the
        mismatch rows moved more because the two netlists draw different

@@ -1,16 +1,8 @@
+source [file join [file dirname [file normalize [info script]]] trimsearch.tcl]
+
 namespace eval fit {}
 
-proc fit::require_numbers {what values {least 1}} {
-    if {[llength $values] < $least} {
-        error "$what: [llength $values] values, at least $least needed"
-    }
-    foreach value $values {
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
-            error "$what: '$value' is not a number"
-        }
-    }
-}
+interp alias {} fit::require_numbers {} trim::require_numbers
 
 proc fit::require_pairs {what xs ys least} {
     require_numbers "$what, abscissae" $xs $least

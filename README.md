@@ -34,10 +34,10 @@ and the bias resistors R4 and R5 (3 bits) are trimmed once at 27 C.
 
 ## Results
 
-Every figure is from the CI run of `.ci/run` on commit 7cf1014 in a clean
-clone; the run on commit 45b1852 gave the same figure in every row
-(`signoff run signoff/mirdo.toml`, verdict `SIGNOFF OPEN`, every row
-met but model_agreement, whose model is not built). The regulator ran with
+Every figure is from the CI run of `.ci/run` on commit d6dfb81 in a clean
+clone (`signoff run signoff/mirdo.toml`, every row met). The runs on commits
+7cf1014 and 45b1852, before the model, gave the same figure in every other
+row. The regulator ran with
 mirdo_ea_core and mirdo_trim extracted from their layouts (capacitance only)
 and the other cells from their schematics: "extracted core and trim array,
 rest schematic". Each figure is the worst over its row's corners (tt 3.3 V
@@ -70,7 +70,7 @@ are two different sets of 20 samples.
 | startup | 69.8 us (sf, 85 C, 100 uA) | | 100 us | startup |
 | bias_startup | 54.7 us (sf, 85 C, 10 us ramp) | | 100 us | bias_startup |
 | psr_stretch | 7.0 dB (fs, 85 C, 1.9 V), not met | | 24 dB (stretch) | psr |
-| model_agreement | not built | | 10 mV | none yet |
+| model_agreement | 2.68 mV (sf, 1.9 V, 100 uA, -40 C); 2.02 mV to 2.68 mV | | 10 mV | model |
 | startup_peak (own) | 1.620 V (ff, 85 C, no load) | | 1.95 V | startup, trimmed F code |
 | load_release_peak (own) | 1.837 V (tt, 85 C) | | 1.95 V | load_release, trimmed F code |
 | line_step_peak (own) | 1.870 V (sf, 85 C, 100 uA) | | 1.95 V | line_step, trimmed F code |
