@@ -252,5 +252,5 @@ run of its own, and the difference was not broken down further.
 
 The model bench came later. Timed the same way on commit 4212e46, its five
 runs took 9.2 CPU-minutes, and its planted fault reruns it at every corner,
-about as much again. The CI run on d6dfb81, which has both, took CPU-MIN
-CPU-minutes in all.
+about as much again. The CI run on 8b1ed43, which has both, took 153.3
+CPU-minutes in all, with other simulations beside it.

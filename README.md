@@ -34,8 +34,9 @@ and the bias resistors R4 and R5 (3 bits) are trimmed once at 27 C.
 
 ## Results
 
-Every figure is from the CI run of `.ci/run` on commit d6dfb81 in a clean
-clone (`signoff run signoff/mirdo.toml`, every row met). The runs on commits
+Every figure is from the CI run of `.ci/run` on commit 8b1ed43 in a clean
+clone (`signoff run signoff/mirdo.toml`, every row met, verdict
+`SIGNOFF PASS`). The runs on commits
 7cf1014 and 45b1852, before the model, gave the same figure in every other
 row. The regulator ran with
 mirdo_ea_core and mirdo_trim extracted from their layouts (capacitance only)
@@ -146,11 +147,13 @@ pictures of the drawn cells (needs klayout).
 
 ## CI time
 
-`.ci/run` (netlists, layouts, the tests and the three sign-off runs) on
-commit 45b1852, in a clean clone with an empty HOME, took 14.2 minutes of
-wall time and 105.3 CPU-minutes (user plus system time of every child) on a
-machine with 8 cores; the run on 7cf1014 took 18.9 minutes and 104.2
-CPU-minutes with other simulations beside it. The budget is 180 CPU-minutes.
-On 2 cores the same work needs at least 53 minutes of wall time, and no run
-on 2 cores was made. The trim bench is the largest share; each
-bench's CPU time is in [doc/benches.rst](doc/benches.rst).
+`.ci/run` (netlists, layouts, the model, the tests and the three sign-off
+runs) on commit 8b1ed43, in a clean clone with an empty HOME, took 28.2
+minutes of wall time and 153.3 CPU-minutes (user plus system time of every
+child) on a machine with 8 cores, with other simulations on two cores beside
+it. It ended `SIGNOFF PASS` for all three configurations, with both planted
+faults of `signoff/mirdo.toml` caught (trim_pin_current 5535 nA,
+model_agreement 137.2 mV). The budget is 180 CPU-minutes. On 2 cores the same
+work needs at least 77 minutes of wall time, and no run on 2 cores was made.
+The trim bench is the largest share; each bench's CPU time is in
+[doc/benches.rst](doc/benches.rst).
