@@ -610,10 +610,16 @@ res_high_po, whose coefficient the simulator keeps.
 Input below range
 ~~~~~~~~~~~~~~~~~
 
-Below the input range the regulator switches itself off. With the dropout
-deck of the CI run at tt, -40 C and 100 uA, rerun with its input swept on
-down to 1.2 V, the bias generator stopped as the input fell through 1.44 V.
-The pass gate was then held at the input and the output fell to ground.
+On a falling input the regulator switches itself off below the input range.
+With the dropout deck of the CI run at tt, -40 C and 100 uA, rerun with its
+input swept on down to 1.2 V, the bias generator stopped as the input fell
+through 1.44 V. The pass gate was then held at the input and the output fell
+to ground.
+
+On a slowly rising input the output follows the input from the moment the
+bias generator starts until the loop takes over, below 1.9 V of input, and
+can exceed 1.68 V (10 ms ramp at sf, -40 C). A domain supplied during a slow
+power-up must tolerate its supply at the input level until then.
 
 Deep input dips
 ~~~~~~~~~~~~~~~

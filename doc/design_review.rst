@@ -250,3 +250,9 @@ named.
        code. bias_restart changes the R4 code while the regulator runs.
      - rows startup_peak, load_release_peak, line_step_peak and
        bias_restart.vout_peak.
+   * - R2-8
+     - 10 ms input ramp to 1.9 V, sf, -40 C. The output follows the input
+       above 1.68 V until the loop takes over.
+     - minor
+     - Not changed. Stated in the datasheet (Input below range).
+     - No bench ramps the input slowly.

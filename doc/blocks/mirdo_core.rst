@@ -212,10 +212,15 @@ Power-up and input dips
 -----------------------
 
 On a power-up the gate follows ``VIN``, and the output stays near 0 V until
-the bias generator runs. The regulator then starts from below, with no
-overshoot. With a 10 us ramp at ff the pass device conducts before MH
-does, between about 1.0 V and 1.5 V of input, and the output rises to about
-0.5 V before the hold takes over.
+the bias generator runs. With the 10 us ramp of the startup row the
+regulator then starts from below. With a 10 us ramp at ff the pass device
+conducts before MH does, between about 1.0 V and 1.5 V of input, and the
+output rises to about 0.5 V before the hold takes over.
+
+On a slow ramp the pass device is fully on from the moment the bias
+generator runs until the loop takes over, which happens below 1.9 V of
+input. Until then the output follows the input and can exceed 1.68 V, as it
+does with a 10 ms ramp to 1.9 V at sf, -40 C.
 
 During a dip of the input to 1.0 V the bias current falls, and the current
 sense in ``mirdo_bias`` pulls ``XN`` low 5 us to 14 us after the input reaches
