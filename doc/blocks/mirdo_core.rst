@@ -213,9 +213,9 @@ Power-up and input dips
 
 On a power-up the gate follows ``VIN``, and the output stays near 0 V until
 the bias generator runs. With the 10 us ramp of the startup row the
-regulator then starts from below. With a 10 us ramp at ff the pass device
-conducts before MH does, between about 1.0 V and 1.5 V of input, and the
-output rises to about 0.5 V before the hold takes over.
+regulator then starts from below. At ff the pass device conducts before MH
+does, between about 1.0 V and 1.5 V of input, and the output rises to about
+0.5 V before the hold takes over.
 
 On a slow ramp the pass device is fully on from the moment the bias
 generator runs until the loop takes over, which happens below 1.9 V of
