@@ -252,5 +252,5 @@ run of its own, and the difference was not broken down further.
 
 The model bench came later. Timed the same way on commit 4212e46, its five
 runs took 9.2 CPU-minutes, and its planted fault reruns it at every corner,
-about as much again. The CI run on 8b1ed43, which has both, took 153.3
-CPU-minutes in all, with other simulations beside it.
+about as much again. The whole CI run now exceeds the 180 CPU-minute budget
+(README, CI time), and the shares above were not measured again since.

@@ -148,12 +148,15 @@ pictures of the drawn cells (needs klayout).
 ## CI time
 
 `.ci/run` (netlists, layouts, the model, the tests and the three sign-off
-runs) on commit 8b1ed43, in a clean clone with an empty HOME, took 28.2
-minutes of wall time and 153.3 CPU-minutes (user plus system time of every
-child) on a machine with 8 cores, with other simulations on two cores beside
-it. It ended `SIGNOFF PASS` for all three configurations, with both planted
-faults of `signoff/mirdo.toml` caught (trim_pin_current 5535 nA,
-model_agreement 137.2 mV). The budget is 180 CPU-minutes. On 2 cores the same
-work needs at least 77 minutes of wall time, and no run on 2 cores was made.
+runs) on commit 98a12b3, in a clean clone with an empty HOME, took 36.8
+minutes of wall time and 212.9 CPU-minutes (user plus system time of every
+child) on a machine with 8 cores and nothing else running. It ended
+`SIGNOFF PASS` for all three configurations, with both planted faults of
+`signoff/mirdo.toml` caught. The budget is 180 CPU-minutes, so this run is
+over it by 33 CPU-minutes. The run on 8b1ed43, whose circuits and benches are
+the same, took 28.2 minutes and 153.3 CPU-minutes with other simulations on
+two cores beside it, and the difference has not been explained. No run on 2
+cores was made. At 212.9 CPU-minutes it would need at least 107 minutes of
+wall time there.
 The trim bench is the largest share; each bench's CPU time is in
 [doc/benches.rst](doc/benches.rst).
